@@ -1,0 +1,71 @@
+* whole-detector testbench: supplies, reference, sequencer, input and loads
+
+* timing: CLK rises at (k + 1/2)*tclk, RST_N is released mid-tick at nrst*tclk,
+* E0 = (nrst + 1/2)*tclk and the slot-0 sampling instant is t0 = E0 + 14 ticks
+.param fclk=12.8meg tclk={1/fclk} nrst=26 tick0=14
+.param rst_release={nrst*tclk} te0={(nrst+0.5)*tclk} t0={te0+tick0*tclk}
+.param tslot={16*tclk} tstop={te0+81*tslot}
+
+* input: amp*cos(2*pi*fin*(t - t0) + theta), pol flips it; the deck sets amp, fin, theta, pol
+.param phase={theta + 90 - 360*fin*t0}
+.param phalf={pol*amp/2} nhalf={-phalf}
+
+* supplies and reference
+Vvdd vdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Iref vdd iref 10u
+Rref vdd iref 5meg
+
+* source: two 1 kohm legs around the detector's own VCM pin
+Ecm incm 0 vcm 0 1
+Vinp srcp incm sin(0 {phalf} {fin} 0 0 {phase})
+Vinn srcn incm sin(0 {nhalf} {fin} 0 0 {phase})
+Rsrcp srcp inp 1k
+Rsrcn srcn inn 1k
+
+.include ../spice/cacsync.spice
+
+* sequencer in Icarus, CLK and RST_N from a file of events (make bench-inputs);
+* the six lines that are high in reset leave Icarus inverted, because d_cosim
+* outputs read 0 until Icarus has run
+asource [clk rst_n] clock_reset
+.model clock_reset d_source input_file="$ROOT/build/bench/clock_detect.txt"
+aseq [clk rst_n] [~seq20 seq19 ~seq18 seq17 seq16 seq15 ~seq14 seq13 seq12 seq11 ~seq10
++ seq9 seq8 seq7 ~seq6 seq5 seq4 seq3 ~seq2 seq1 seq0] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cacsync_seq.vvp"] delay=0.2n
+
+* standard-cell outputs: 0.2 ns edges through 1 kohm
+.model cell_output dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.2n t_fall=0.2n
+aout [seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 seq8 seq9 seq10 seq11 seq12 seq13 seq14 seq15 seq16
++ seq17 seq18 seq19 seq20] [out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13
++ out14 out15 out16 out17 out18 out19 out20] cell_output
+rout0 out0 ph0 1k
+rout1 out1 ph1 1k
+rout2 out2 ph2 1k
+rout3 out3 ph3 1k
+rout4 out4 ph4 1k
+rout5 out5 ph5 1k
+rout6 out6 ph6 1k
+rout7 out7 ph7 1k
+rout8 out8 ph8 1k
+rout9 out9 ph9 1k
+rout10 out10 ph10 1k
+rout11 out11 ph11 1k
+rout12 out12 ph12 1k
+rout13 out13 ph13 1k
+rout14 out14 ph14 1k
+rout15 out15 ph15 1k
+rout16 out16 ph16 1k
+rout17 out17 ph17 1k
+rout18 out18 ph18 1k
+rout19 out19 ph19 1k
+rout20 out20 ph20 1k
+
+xdut inp inn iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20
++ outip outin outqp outqn vcm vdd dvdd 0 cacsync
+
+* next stage
+Cloadip outip 0 1p
+Cloadin outin 0 1p
+Cloadqp outqp 0 1p
+Cloadqn outqn 0 1p

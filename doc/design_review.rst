@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it by hand and reported each fault with its failing case. The plan
+was fixed as below, and each finding is held by a test or run of ours. A second reading of
+the plan and the specification added cases R1 to R4; they are listed after the first nine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The Q weights were taken as sin(2πk/8), two slots early, so Q came out as
+       −G0·A·sin θ. At 30° detect would read −0.53 V for +0.53 V, a 100% vector error.
+     - high
+     - Q weights are the I weights two slots later, w_Q[k] = w_I[k+2]; a positive weight
+       raises OUTxP − OUTxN.
+     - ``detect`` at 30° (function_typical, function_corners). The sequencer's own
+       self-checking bench (seq) is not built yet and stands in ``signoff/pending``.
+   * - 2
+     - G0 taken as 68/64 instead of (34 + 24√2)/64 = 1.0616, a 0.09% bias.
+     - medium
+     - G0 = 1.0616 from the capacitor counts.
+     - ``scripts/detect.tcl`` uses 1.0616, tested in ``tests/measure.test``.
+   * - 3
+     - t0 counted from an asynchronous RST_N: a release 31 ns before the first CLK edge
+       gives 1.96% vector error for a perfect circuit.
+     - high
+     - Slots count from the first rising CLK edge that sees RST_N high; benches release
+       RST_N mid-tick and compute t0 from the CLK source; the CLK-to-sampling delay is
+       measured on its own.
+     - ``detect`` prints ``clk_to_sample_ns`` (a goal holds it at 5 ns); function rows.
+   * - 4
+     - With Cd reset in the first half of a slot and placed across Cf in the second, the
+       output sits above its damped level for half of every slot and G0 reads 8.5% high.
+     - medium
+     - Cd is across Cf from the first tick of every dump to tick 8, then reset between
+       one-tick gaps; its phases come from the sequencer.
+     - ``detect`` (function rows); the seq bench (pending).
+   * - 5
+     - Phase margin taken in the C1 configuration only; with no bank attached the loop is
+       1.32 times faster and a 60° design has about 53°.
+     - medium
+     - The least margin over every feedback configuration counts.
+     - ``ota_loop`` (ota_pm_differential, ota_pm_common_mode) over C1, C2 and no bank,
+       Cd in and out.
+   * - 6
+     - No DC path at the summing nodes in AC, noise and reset states, so the OTA rails and
+       an SC CMFB needs about 160 slots to recover.
+     - high
+     - AC and noise benches use the resistor equivalent of each switched capacitor and an
+       L–C loop break; reset closes switches to VCMI and VCM and ties the CMFB node.
+     - ``ota_loop`` and ``noise`` from a valid operating point; ``startup`` (startup row).
+   * - 7
+     - With VDD up and DVDD absent a cross-coupled level shifter can power up on, and a
+       complement made from the other latch node half-opens every transmission gate.
+     - medium
+     - ``clkdrv`` makes YB from Y in the VDD domain and powers up with its switch open.
+     - ``startup`` over three ramp orders, printing the peak INP current while the
+       switches must be open; ``clkdrv`` power-up case.
+   * - 8
+     - The skew budget left out the source RC: even slots load 1 kΩ with 1.84 pF, odd
+       slots with 1.30 pF, and at 1.7 ns of skew 500 kHz rejection is 50.2 dB.
+     - medium
+     - Skew budget of 1 ns including source RC; C2 switches scaled 12/17 of C1's.
+     - ``tones`` through 1 kΩ at every corner and in the mismatch run (rejection rows).
+   * - 9
+     - CI time rested on an unmeasured 120 s per transient.
+     - high
+     - One ss transient timed first and recorded; 81 clocks; one 100 kHz reference run;
+       digital CLK in d_cosim; KLU; faults on short benches.
+     - The recorded time in ``doc/design_notes.rst``; CI wall time of each landing.

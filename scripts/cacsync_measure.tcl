@@ -1,0 +1,598 @@
+# Waveform arithmetic shared by the cacsync measurement scripts
+
+package require Tcl 8.6
+
+namespace eval cacsync {
+    variable lo_period 10e-6
+    variable g0 [expr {(34.0 + 24.0 * sqrt(2.0)) / 64.0}]
+}
+
+# Errors raised here carry the code CACSYNC so the entry scripts can tell them from bugs.
+proc cacsync::fail {message} {
+    return -code error -errorcode {CACSYNC} $message
+}
+
+# Command-line arguments
+
+# Plain decimals only, since string is double also takes nan, inf and hex.
+proc cacsync::is_decimal {text} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]
+}
+
+proc cacsync::number {name text} {
+    if {![is_decimal $text] || abs(double($text)) > 1e300} {
+        fail "$name is not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+proc cacsync::whole_number {name text} {
+    if {![string is integer -strict $text] || $text < 1} {
+        fail "$name must be a whole number of at least 1: '$text'"
+    }
+    return [expr {int($text)}]
+}
+
+proc cacsync::usage {count arguments text} {
+    if {[llength $arguments] != $count} {
+        fail "usage: $text"
+    }
+}
+
+# Reading wrdata files
+
+# Returns the rows of a whitespace-separated numeric table, every row COLUMNS wide.
+proc cacsync::read_table {path columns} {
+    if {![file isfile $path]} {
+        fail "no such file: $path"
+    }
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            fail "$path line $line_number: [llength $fields] columns, expected $columns"
+        }
+        set row {}
+        foreach field $fields {
+            if {![is_decimal $field] || abs(double($field)) > 1e300} {
+                fail "$path line $line_number: not a number: '$field'"
+            }
+            lappend row [expr {double($field)}]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        fail "$path holds fewer than two data rows"
+    }
+    return $rows
+}
+
+# Transient file "t v1 t v2 ...": a list of SIGNALS waveforms, each {times values}.
+proc cacsync::read_transient {path signals} {
+    set rows [read_table $path [expr {2 * $signals}]]
+    set waveforms {}
+    for {set k 0} {$k < $signals} {incr k} {
+        set times {}
+        set values {}
+        foreach row $rows {
+            lappend times [lindex $row [expr {2 * $k}]]
+            lappend values [lindex $row [expr {2 * $k + 1}]]
+        }
+        check_increasing $path $times
+        lappend waveforms [list $times $values]
+    }
+    return $waveforms
+}
+
+# AC file "f re im": {frequencies reals imaginaries}.
+proc cacsync::read_ac {path} {
+    set rows [read_table $path 3]
+    set frequencies {}
+    set reals {}
+    set imaginaries {}
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        lappend frequencies $frequency
+        lappend reals $real
+        lappend imaginaries $imaginary
+    }
+    if {[lindex $frequencies 0] <= 0} {
+        fail "$path: frequencies must be positive"
+    }
+    for {set k 1} {$k < [llength $frequencies]} {incr k} {
+        if {[lindex $frequencies $k] <= [lindex $frequencies $k-1]} {
+            fail "$path: frequencies do not rise at row [expr {$k + 1}]"
+        }
+    }
+    return [list $frequencies $reals $imaginaries]
+}
+
+# Simulators repeat a time point at breakpoints, so equal neighbours are allowed.
+proc cacsync::check_increasing {path times} {
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        if {[lindex $times $k] < [lindex $times $k-1]} {
+            fail "$path: time runs backwards at row [expr {$k + 1}]"
+        }
+    }
+    if {[lindex $times end] <= [lindex $times 0]} {
+        fail "$path: no time span"
+    }
+}
+
+# Piecewise-linear waveforms
+
+proc cacsync::check_window {times start stop} {
+    if {$stop <= $start} {
+        fail "empty window: $start to $stop"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        fail "window $start to $stop lies outside the data ([lindex $times 0] to [lindex $times end])"
+    }
+}
+
+# Index of the last time point at or before T (times sorted, T inside the data).
+proc cacsync::locate {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc cacsync::value_at {times values t} {
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        fail "time $t lies outside the data ([lindex $times 0] to [lindex $times end])"
+    }
+    set k [locate $times $t]
+    if {$k == [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $k]
+    set t1 [lindex $times $k+1]
+    set v0 [lindex $values $k]
+    set v1 [lindex $values $k+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Mean over [START, STOP] by the trapezoidal rule, interpolated at both ends.
+proc cacsync::average {times values start stop} {
+    check_window $times $start $stop
+    set first [expr {[locate $times $start] + 1}]
+    set t_previous $start
+    set v_previous [value_at $times $values $start]
+    set area 0.0
+    for {set k $first} {$k < [llength $times]} {incr k} {
+        set t [lindex $times $k]
+        if {$t >= $stop} {
+            break
+        }
+        set v [lindex $values $k]
+        set area [expr {$area + 0.5 * ($v + $v_previous) * ($t - $t_previous)}]
+        set t_previous $t
+        set v_previous $v
+    }
+    set v [value_at $times $values $stop]
+    set area [expr {$area + 0.5 * ($v + $v_previous) * ($stop - $t_previous)}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Detector figures
+
+proc cacsync::lo_window {start periods} {
+    variable lo_period
+    return [list $start [expr {$start + $periods * $lo_period}]]
+}
+
+# Mean I and Q of a file "t I t Q" over a window of whole LO periods.
+proc cacsync::detect_iq {path start periods} {
+    lassign [lo_window $start $periods] from to
+    lassign [read_transient $path 2] i_wave q_wave
+    return [list [average {*}$i_wave $from $to] [average {*}$q_wave $from $to]]
+}
+
+proc cacsync::vector_error_pct {i q amplitude theta_deg} {
+    variable g0
+    set radians [expr {$theta_deg * acos(-1.0) / 180.0}]
+    set expected [expr {$g0 * $amplitude}]
+    set error [expr {hypot($i - $expected * cos($radians), $q - $expected * sin($radians))}]
+    return [expr {100.0 * $error / $expected}]
+}
+
+# Amplitude of the small response: half the difference of two runs with the input inverted.
+proc cacsync::inverted_pair_amplitude {positive negative start periods} {
+    lassign [detect_iq $positive $start $periods] ip qp
+    lassign [detect_iq $negative $start $periods] in qn
+    return [expr {hypot(0.5 * ($ip - $in), 0.5 * ($qp - $qn))}]
+}
+
+proc cacsync::rejection_db {reference tone label} {
+    if {$reference <= 0.0} {
+        fail "reference amplitude is zero"
+    }
+    # A perfect zero means the two runs were identical, not infinite rejection.
+    if {$tone <= 0.0} {
+        fail "$label response is exactly zero (identical inverted runs?): rejection unbounded"
+    }
+    return [expr {20.0 * log10($reference / $tone)}]
+}
+
+proc cacsync::compression_pct {full_scale low} {
+    if {$low <= 0.0} {
+        fail "low-level amplitude is zero"
+    }
+    return [expr {100.0 * abs($full_scale / (10.0 * $low) - 1.0)}]
+}
+
+# Settling
+
+# Time from START of the last entry into the 0.05% band around v(STOP).
+proc cacsync::settle_time {times values start stop} {
+    check_window $times $start $stop
+    set v_start [value_at $times $values $start]
+    set v_final [value_at $times $values $stop]
+    set step [expr {$v_final - $v_start}]
+    if {$step == 0.0} {
+        fail "no step between $start and $stop"
+    }
+    set band [expr {5e-4 * abs($step)}]
+
+    # window points, interpolated at both ends
+    set ts [list $start]
+    set vs [list $v_start]
+    for {set k [expr {[locate $times $start] + 1}]} {$k < [llength $times]} {incr k} {
+        set t [lindex $times $k]
+        if {$t >= $stop} {
+            break
+        }
+        lappend ts $t
+        lappend vs [lindex $values $k]
+    }
+    lappend ts $stop
+    lappend vs $v_final
+
+    set last_outside -1
+    for {set k 0} {$k < [llength $ts]} {incr k} {
+        if {abs([lindex $vs $k] - $v_final) > $band} {
+            set last_outside $k
+        }
+    }
+    if {$last_outside < 0} {
+        return 0.0
+    }
+
+    # crossing of the band edge after the last point outside
+    set t0 [lindex $ts $last_outside]
+    set t1 [lindex $ts $last_outside+1]
+    set v0 [lindex $vs $last_outside]
+    set v1 [lindex $vs $last_outside+1]
+    set edge [expr {$v0 > $v_final ? $v_final + $band : $v_final - $band}]
+    if {$t1 == $t0 || $v1 == $v0} {
+        set t_entry $t1
+    } else {
+        set t_entry [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
+    }
+    return [expr {$t_entry - $start}]
+}
+
+# Loop-gain phase margin
+
+# Margin in degrees at the first downward crossing of |T| = 1.
+proc cacsync::phase_margin {path} {
+    lassign [read_ac $path] frequencies reals imaginaries
+    set pi [expr {acos(-1.0)}]
+
+    if {[lindex $reals 0] <= 0.0} {
+        fail "$path: loop gain is not positive real at the lowest frequency"
+    }
+    if {hypot([lindex $reals 0], [lindex $imaginaries 0]) < 1.0} {
+        fail "$path: loop gain starts below 1"
+    }
+
+    # unwrap from the lowest frequency
+    set phases {}
+    set previous 0.0
+    foreach real $reals imaginary $imaginaries {
+        set phase [expr {atan2($imaginary, $real) * 180.0 / $pi}]
+        set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        lappend phases $phase
+        set previous $phase
+    }
+
+    for {set k 0} {$k < [llength $frequencies] - 1} {incr k} {
+        set m0 [expr {hypot([lindex $reals $k], [lindex $imaginaries $k])}]
+        set m1 [expr {hypot([lindex $reals $k+1], [lindex $imaginaries $k+1])}]
+        if {$m0 >= 1.0 && $m1 < 1.0} {
+            # |T| in dB and phase taken linear in log f
+            if {$m1 == 0.0} {
+                set fraction 1.0
+            } else {
+                set fraction [expr {log($m0) / (log($m0) - log($m1))}]
+            }
+            set phase [expr {[lindex $phases $k]
+                             + $fraction * ([lindex $phases $k+1] - [lindex $phases $k])}]
+            return [expr {180.0 + $phase}]
+        }
+    }
+    fail "$path: |T| never falls through 1"
+}
+
+# Sequencer phase lines
+
+namespace eval cacsync {
+    variable phase_lines {
+        SI1P SI1N TI1 DI1 SI2P SI2N TI2 DI2 SQ1P SQ1N TQ1 DQ1 SQ2P SQ2N TQ2 DQ2
+        B1 B2 DCI DCR RST
+    }
+    # weights in seventeenths, by slot
+    variable weights
+    array set weights {
+        I {17 12 0 -12 -17 -12 0 12}
+        Q {0 -12 -17 -12 0 12 17 12}
+    }
+}
+
+# Upward (DIRECTION 1) or downward (-1) crossings of LEVEL, interpolated.
+proc cacsync::crossings {times values level direction} {
+    set result {}
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set v0 [expr {$direction * ([lindex $values $k-1] - $level)}]
+        set v1 [expr {$direction * ([lindex $values $k] - $level)}]
+        if {$v0 < 0.0 && $v1 >= 0.0} {
+            set t0 [lindex $times $k-1]
+            set t1 [lindex $times $k]
+            lappend result [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+        }
+    }
+    return $result
+}
+
+# Expected lines for tick N after E0 (N < 0: reset), as a dict of 0 and 1.
+proc cacsync::sequencer_expected {n} {
+    variable phase_lines
+    variable weights
+    foreach line $phase_lines {
+        dict set lines $line 0
+    }
+    if {$n < 0} {
+        foreach line {TI1 TI2 TQ1 TQ2 DCI RST} {
+            dict set lines $line 1
+        }
+        return $lines
+    }
+
+    set count [expr {$n % 128}]
+    set slot [expr {$count / 16}]
+    set tick [expr {$count % 16}]
+    set window [expr {$tick <= 14}]
+
+    foreach channel {I Q} {
+        foreach bank {1 2} {
+            set name $channel$bank
+            if {$slot % 2 == $bank - 1} {
+                # sampling slot
+                set weight [lindex $weights($channel) $slot]
+                dict set lines S${name}[expr {$weight >= 0 ? "P" : "N"}] $window
+                dict set lines T$name [expr {$tick <= 13}]
+            } else {
+                # dump slot; bank 2 holds nothing in the first slot
+                set weight [lindex $weights($channel) [expr {($slot + 7) % 8}]]
+                if {$bank == 2 && $n < 16} {
+                    set weight 0
+                }
+                dict set lines [expr {$weight != 0 ? "D" : "T"}]$name $window
+            }
+        }
+    }
+    dict set lines B1 [expr {$slot % 2 == 1 && $window}]
+    dict set lines B2 [expr {$slot % 2 == 0 && $window}]
+    dict set lines DCI [expr {$tick <= 7}]
+    dict set lines DCR [expr {$tick >= 9 && $tick <= 14}]
+    return $lines
+}
+
+# Pairs that must never be closed together, nor one in the tick after the other.
+proc cacsync::sequencer_exclusive_pairs {} {
+    set pairs {{DCI DCR}}
+    foreach channel {I Q} {
+        foreach bank {1 2} {
+            set name $channel$bank
+            lappend pairs [list S${name}P S${name}N] [list T$name D$name]
+            foreach sample [list S${name}P S${name}N] {
+                lappend pairs [list $sample B$bank] [list $sample D$name]
+            }
+            lappend pairs [list RST D$name]
+        }
+    }
+    return $pairs
+}
+
+# Checks a sequencer run: PATH holds "t v" pairs of CLK, RST_N and PH0..PH20.
+# Returns a dict of errors, ticks, sampling (TI1's first fall in ticks after E0), signs and messages.
+proc cacsync::sequencer_check {path} {
+    variable phase_lines
+    set waves [read_transient $path [expr {2 + [llength $phase_lines]}]]
+    lassign [lindex $waves 0] clock_times clock_values
+    set high [tcl::mathfunc::max {*}$clock_values]
+    if {$high <= 0.0} {
+        fail "$path: the clock never rises"
+    }
+    set level [expr {0.5 * $high}]
+
+    # E0: first rising clock edge after the reset release
+    lassign [lindex $waves 1] reset_times reset_values
+    if {[lindex $reset_values 0] >= $level} {
+        fail "$path: RST_N does not start low"
+    }
+    set release [lindex [crossings $reset_times $reset_values $level 1] 0]
+    if {$release eq ""} {
+        fail "$path: RST_N is never released"
+    }
+    set edges [crossings $clock_times $clock_values $level 1]
+    if {[llength $edges] < 3} {
+        fail "$path: fewer than three clock edges"
+    }
+    # Crossings of the bridged clock carry up to a few 0.1 ns of sampling error, so the
+    # edges are fitted to one grid and checked against it loosely.
+    set count [llength $edges]
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ($count - 1)}]
+    set offset 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set offset [expr {$offset + ([lindex $edges $k] - $k * $period) / $count}]
+    }
+    set messages {}
+    set errors 0
+    set e0 ""
+    for {set k 0} {$k < $count} {incr k} {
+        set edge [expr {$offset + $k * $period}]
+        if {abs([lindex $edges $k] - $edge) > 0.5e-9} {
+            incr errors
+            lappend messages "clock edge at [lindex $edges $k] is off its grid"
+        }
+        if {$e0 eq "" && $edge > $release} {
+            set e0 $edge
+        }
+    }
+    if {$e0 eq ""} {
+        fail "$path: no clock edge after the reset release"
+    }
+
+    # line states in the middle of every tick, reset ticks first
+    set first [expr {-int(floor(($e0 - [lindex $clock_times 0]) / $period - 0.5))}]
+    set last [expr {int(floor(([lindex $clock_times end] - $e0) / $period - 0.5))}]
+    if {$last < 0} {
+        fail "$path: the run ends before the first tick"
+    }
+    set ticks {}
+    set states {}
+    for {set n $first} {$n <= $last} {incr n} {
+        set t [expr {$e0 + ($n + 0.5) * $period}]
+        set state {}
+        foreach line $phase_lines wave [lrange $waves 2 end] {
+            dict set state $line [expr {[value_at {*}$wave $t] > $level}]
+        }
+        lappend ticks $n
+        lappend states $state
+    }
+
+    # against the weight table
+    foreach n $ticks state $states {
+        set expected [sequencer_expected $n]
+        foreach line $phase_lines {
+            if {[dict get $state $line] != [dict get $expected $line]} {
+                incr errors
+                lappend messages "tick $n: $line is [dict get $state $line]"
+            }
+        }
+    }
+
+    # one-tick gaps, from the waveforms alone
+    foreach pair [sequencer_exclusive_pairs] {
+        lassign $pair a b
+        for {set k 0} {$k < [llength $states]} {incr k} {
+            set now [lindex $states $k]
+            set next [lindex $states $k+1]
+            if {[dict get $now $a] && [dict get $now $b]} {
+                incr errors
+                lappend messages "tick [lindex $ticks $k]: $a and $b overlap"
+            }
+            if {$next ne "" && (([dict get $now $a] && [dict get $next $b])
+                                || ([dict get $now $b] && [dict get $next $a]))} {
+                incr errors
+                lappend messages "tick [lindex $ticks $k]: no gap between $a and $b"
+            }
+        }
+    }
+
+    # top plate opens exactly one tick before the input switch
+    foreach channel {I Q} {
+        foreach bank {1 2} {
+            set name $channel$bank
+            for {set k 1} {$k < [llength $states] - 1} {incr k} {
+                set before [lindex $states $k-1]
+                set now [lindex $states $k]
+                set next [lindex $states $k+1]
+                foreach sample [list S${name}P S${name}N] {
+                    if {[dict get $now $sample] && ![dict get $next $sample]
+                            && ([dict get $now T$name] || ![dict get $before T$name])} {
+                        incr errors
+                        lappend messages "tick [lindex $ticks $k]: T$name does not fall one tick before $sample"
+                    }
+                }
+            }
+        }
+    }
+
+    # sign of every slot, read from the first LO period
+    set signs {}
+    foreach channel {I Q} {
+        set pattern ""
+        for {set slot 0} {$slot < 8} {incr slot} {
+            set bank [expr {$slot % 2 + 1}]
+            set index [lsearch -exact $ticks [expr {16 * $slot}]]
+            if {$index < 0} {
+                append pattern ?
+                continue
+            }
+            set state [lindex $states $index]
+            set positive [dict get $state S$channel${bank}P]
+            set negative [dict get $state S$channel${bank}N]
+            append pattern [expr {$positive && !$negative ? "+" : (!$positive && $negative ? "-" : "?")}]
+        }
+        lappend signs $channel $pattern
+    }
+
+    # slot-0 sampling instant, in ticks after E0
+    lassign [lindex $waves [expr {2 + [lsearch -exact $phase_lines TI1]}]] times values
+    set sampling -1.0
+    foreach fall [crossings $times $values $level -1] {
+        if {$fall > $e0} {
+            set sampling [expr {($fall - $e0) / $period}]
+            break
+        }
+    }
+    if {$sampling < 14.0 || $sampling > 14.0 + 1e-9 / $period} {
+        incr errors
+        lappend messages "TI1 does not fall within 1 ns after E0 + 14 ticks"
+    }
+
+    return [dict create errors $errors ticks [llength $ticks] sampling $sampling \
+                e0 $e0 period $period signs $signs messages $messages]
+}
+
+# Entry scripts
+
+# Runs BODY, which returns a list of name value pairs, and prints them only if all succeed.
+proc cacsync::main {script body} {
+    if {[catch {uplevel 1 $body} figures options]} {
+        if {[dict get $options -errorcode] eq "CACSYNC"} {
+            puts stderr "$script: $figures"
+        } else {
+            puts stderr "$script: [dict get $options -errorinfo]"
+        }
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+    exit 0
+}

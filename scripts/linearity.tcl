@@ -1,0 +1,18 @@
+#!/usr/bin/env tclsh
+# linearity.tcl DIR T_START PERIODS: gain compression at full scale against 0.2 Vpp
+
+source [file join [file dirname [info script]] cacsync_measure.tcl]
+
+cacsync::main linearity.tcl {
+    cacsync::usage 3 $argv "linearity.tcl DIR T_START PERIODS"
+    lassign $argv directory start periods
+    set start [cacsync::number T_START $start]
+    set periods [cacsync::whole_number PERIODS $periods]
+
+    foreach level {fs lo} {
+        set amplitude($level) [cacsync::inverted_pair_amplitude \
+            [file join $directory ${level}_p.dat] [file join $directory ${level}_n.dat] \
+            $start $periods]
+    }
+    list compression_pct [cacsync::compression_pct $amplitude(fs) $amplitude(lo)]
+}
