@@ -1,5 +1,4 @@
 * clkdrv: edge delays into B-line loads and power-up with DVDD absent
-.param vdd=3.3 dvdd=1.2
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include ../build/xschem/clkdrv.spice

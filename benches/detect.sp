@@ -1,5 +1,4 @@
 * cacsync detect: full-scale 100 kHz tone at 30 degrees, I/Q vector error
-.param vdd=3.3 dvdd=1.2
 .param amp=1.0 fin=100k theta=30 pol=1
 .include detector.inc
 

@@ -1,5 +1,4 @@
 * mixer_core: charge moved by one sample and one dump of each bank
-.param vdd=3.3 dvdd=1.2
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include ../build/xschem/mixer_core.spice

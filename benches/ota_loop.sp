@@ -1,5 +1,4 @@
 OTA differential and common-mode loop gain in the integrator, every feedback configuration
-.param vdd=3.3 dvdd=1.2
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ

@@ -1,5 +1,4 @@
 OTA settling in its integrator, largest C1 packet at full scale
-.param vdd=3.3 dvdd=1.2
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ

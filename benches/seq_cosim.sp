@@ -1,6 +1,5 @@
 * cacsync_seq in d_cosim: phase lines against the weight table, two LO periods
 
-.param dvdd=1.2
 .param fclk=12.8meg
 * RST_N rises in the middle of tick 13: E0 is the next rising CLK edge, 13.5/fclk
 .param rst_release={13/fclk}
