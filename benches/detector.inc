@@ -10,6 +10,12 @@
 .param phase={theta + 90 - 360*fin*t0}
 .param phalf={pol*amp/2} nhalf={-phalf}
 
+* solver
+* Whole-detector runs use the standard reltol and trtol. With reltol 1e-4 and trtol cut to
+* 1 for the XSPICE bridges, the step after the first edge out of reset collapses (timestep
+* too small), and the run costs two and a half times as much.
+.options klu reltol=1e-3 xtrtol=7
+
 * supplies and reference
 Vvdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}

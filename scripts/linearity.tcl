@@ -11,7 +11,7 @@ cacsync::main linearity.tcl {
 
     foreach level {fs lo} {
         set amplitude($level) [cacsync::inverted_pair_amplitude \
-            [file join $directory ${level}_p.dat] [file join $directory ${level}_n.dat] \
+            [file join $directory ${level}_p detect.dat] [file join $directory ${level}_n detect.dat] \
             $start $periods]
     }
     list compression_pct [cacsync::compression_pct $amplitude(fs) $amplitude(lo)]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tones.tcl DIR T_START PERIODS: third and fifth harmonic rejection
+# tones.tcl DIR T_START PERIODS: third and fifth harmonic rejection from the runs in DIR
 #
 # A tone whose inverted runs cancel exactly is reported as an error, never as infinite rejection.
 
@@ -12,13 +12,13 @@ cacsync::main tones.tcl {
     set periods [cacsync::whole_number PERIODS $periods]
 
     # 100 kHz reference, one run
-    lassign [cacsync::detect_iq [file join $directory ref.dat] $start $periods] i q
+    lassign [cacsync::detect_iq [file join $directory ref detect.dat] $start $periods] i q
     set reference [expr {hypot($i, $q)}]
 
     set figures {}
     foreach {harmonic name} {h3 rej_300k_db h5 rej_500k_db} {
         set tone [cacsync::inverted_pair_amplitude \
-            [file join $directory ${harmonic}p.dat] [file join $directory ${harmonic}n.dat] \
+            [file join $directory ${harmonic}p detect.dat] [file join $directory ${harmonic}n detect.dat] \
             $start $periods]
         lappend figures $name [cacsync::rejection_db $reference $tone $harmonic]
     }

@@ -168,18 +168,24 @@ test detect-4 {half the amplitude reads 50%} -body {
 
 # tones and linearity
 
+# Each run of a command bench leaves its detect.dat in a folder of its own.
+proc run_file {directory run} {
+    file mkdir [file join $directory $run]
+    return [file join $directory $run detect.dat]
+}
+
 # Inverted pair around a large offset: half the difference is AMPLITUDE at PHASE.
 proc write_pair {directory stem amplitude phase} {
     set i [expr {$amplitude * cos($phase)}]
     set q [expr {$amplitude * sin($phase)}]
-    write_iq [file join $directory ${stem}p.dat] [expr {0.3 + $i}] [expr {-0.2 + $q}]
-    write_iq [file join $directory ${stem}n.dat] [expr {0.3 - $i}] [expr {-0.2 - $q}]
+    write_iq [run_file $directory ${stem}p] [expr {0.3 + $i}] [expr {-0.2 + $q}]
+    write_iq [run_file $directory ${stem}n] [expr {0.3 - $i}] [expr {-0.2 - $q}]
 }
 
 test tones-1 {60 dB at 300 kHz and 50 dB at 500 kHz} -setup {
     set directory [makeDirectory tones]
 } -body {
-    write_iq [file join $directory ref.dat] 0.6 0.8
+    write_iq [run_file $directory ref] 0.6 0.8
     write_pair $directory h3 1e-3 0.4
     write_pair $directory h5 [expr {pow(10, -2.5)}] 2.0
     lassign [run_script tones.tcl $directory 20e-6 4] code output
@@ -192,7 +198,7 @@ test tones-1 {60 dB at 300 kHz and 50 dB at 500 kHz} -setup {
 test tones-2 {a tone that cancels exactly fails, printing nothing} -setup {
     set directory [makeDirectory tones_zero]
 } -body {
-    write_iq [file join $directory ref.dat] 0.6 0.8
+    write_iq [run_file $directory ref] 0.6 0.8
     write_pair $directory h3 0.0 0.0
     write_pair $directory h5 1e-3 0.0
     run_script tones.tcl $directory 20e-6 4
@@ -203,12 +209,12 @@ test tones-2 {a tone that cancels exactly fails, printing nothing} -setup {
 test tones-3 {a missing run fails} -setup {
     set directory [makeDirectory tones_missing]
 } -body {
-    write_iq [file join $directory ref.dat] 0.6 0.8
+    write_iq [run_file $directory ref] 0.6 0.8
     write_pair $directory h3 1e-3 0.0
     run_script tones.tcl $directory 20e-6 4
 } -cleanup {
     removeDirectory tones_missing
-} -result {1 {tones.tcl: no such file: *h5p.dat}} -match glob
+} -result {1 {tones.tcl: no such file: *h5p/detect.dat}} -match glob
 
 test linearity-1 {full scale 2% short of ten times the low level} -setup {
     set directory [makeDirectory linearity]

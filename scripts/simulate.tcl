@@ -1,0 +1,51 @@
+#!/usr/bin/env tclsh
+# simulate.tcl DECK RUN [NAME=VALUE ...]: one ngspice run of DECK in $SIGNOFF_DIR/RUN
+
+source [file join [file dirname [info script]] cacsync_runs.tcl]
+
+cacsync::main simulate.tcl {
+    if {[llength $argv] < 2} {
+        cacsync::fail "usage: simulate.tcl DECK RUN \[NAME=VALUE ...\]"
+    }
+    set arguments [lassign $argv deck run]
+    if {![regexp {^[A-Za-z0-9_]+$} $run]} {
+        cacsync::fail "not a run name: '$run'"
+    }
+    set directory [file join [cacsync::environment SIGNOFF_DIR] $run]
+    set header [cacsync::read_text [cacsync::environment SIGNOFF_HEADER]]
+    set netlist [cacsync::environment SIGNOFF_NETLIST]
+
+    set body [cacsync::expand_deck [file normalize $deck]]
+    foreach argument $arguments {
+        if {![regexp {^([^=]+)=(.*)$} $argument -> name value]} {
+            cacsync::fail "not NAME=VALUE: '$argument'"
+        }
+        set body [cacsync::set_parameter $body $name $value]
+    }
+
+    # d_cosim is given the Icarus image by a short relative name, as signoff does
+    file mkdir $directory
+    set image [file join $cacsync::root build rtl cacsync_seq.vvp]
+    if {![file isfile $image]} {
+        cacsync::fail "no sequencer image: $image"
+    }
+    file delete [file join $directory cacsync_seq.vvp]
+    file link -symbolic [file join $directory cacsync_seq.vvp] $image
+    set body [string map [list \$ROOT/build/rtl/cacsync_seq.vvp ./cacsync_seq.vvp \
+                              \$ROOT $cacsync::root] $body]
+
+    set channel [open [file join $directory run.sp] w]
+    puts $channel "* $run: [file tail $deck] $arguments"
+    puts $channel $header
+    puts $channel ".include $netlist"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+
+    set log [file join $directory run.log]
+    if {[catch {exec sh -c "cd '$directory' && ngspice -b run.sp > run.log 2>&1"} message]} {
+        cacsync::fail "ngspice failed in $directory: $message"
+    }
+    cacsync::check_log $log
+    list
+}

@@ -1,0 +1,2 @@
+* deck that includes itself
+.include loop.sp

@@ -1,0 +1,99 @@
+# Tests of the deck handling behind the command benches
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set scripts [file join [file dirname $here] scripts]
+set decks [file join $here cases decks]
+source [file join $scripts cacsync_runs.tcl]
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    if {[dict get $options -errorcode] ne "CACSYNC"} {
+        return "unexpected error: $message"
+    }
+    return $message
+}
+
+# include expansion
+
+test expand-1 {includes are inlined, title, .lib and .end dropped} -body {
+    set text [cacsync::expand_deck [file join $decks top.sp]]
+    list [string match "*R1 in out 1k*" $text] [string match "*title line*" $text] \
+        [string match "*.lib*" $text] [string match "*.end*" $text] \
+        [expr {[string first theta+ [string map {" " ""} $text]] > 0}]
+} -result {1 0 0 0 1}
+
+test expand-2 {a deck that includes itself fails} -body {
+    failure {cacsync::expand_deck [file join $decks loop.sp]}
+} -match glob -result {includes nested too deep*}
+
+test expand-3 {a missing include fails} -body {
+    failure {cacsync::expand_deck [file join $decks nothere.sp]}
+} -match glob -result {no such file*}
+
+# parameters
+
+test parameter-1 {one value is replaced, the rest of the line kept} -body {
+    set text [cacsync::expand_deck [file join $decks top.sp]]
+    set text [cacsync::set_parameter $text fin 300k]
+    set text [cacsync::set_parameter $text pol -1]
+    lindex [regexp -inline -line {^\.param amp.*$} $text] 0
+} -result {.param amp=1.0 fin=300k theta=30 pol=-1}
+
+test parameter-2 {a name that only ends like another is not touched} -body {
+    set text ".param xamp=3 amp=1.0"
+    cacsync::set_parameter $text amp 0.1
+} -result {.param xamp=3 amp=0.1}
+
+test parameter-3 {a braced expression is replaced whole} -body {
+    cacsync::set_parameter ".param phase={theta + 90} k=2" phase 45
+} -result {.param phase=45 k=2}
+
+test parameter-4 {an unknown parameter fails} -body {
+    failure {cacsync::set_parameter ".param amp=1.0" gain 2}
+} -match glob -result {parameter gain is defined in 0 .param lines*}
+
+test parameter-5 {a parameter defined twice fails} -body {
+    set text [cacsync::read_text [file join $decks twice.sp]]
+    failure {cacsync::set_parameter $text amp 3}
+} -match glob -result {parameter amp is defined in 2 .param lines*}
+
+test parameter-6 {a value with a space fails} -body {
+    failure {cacsync::set_parameter ".param amp=1.0" amp "1 2"}
+} -match glob -result {bad value for amp*}
+
+# logs
+
+test log-1 {a clean log with warnings passes} -body {
+    cacsync::check_log [file join $decks good.log]
+} -result {}
+
+test log-2 {an aborted transient fails} -body {
+    failure {cacsync::check_log [file join $decks aborted.log]}
+} -match glob -result {*Timestep too small*}
+
+test log-3 {a failed measurement fails} -body {
+    failure {cacsync::check_log [file join $decks measure.log]}
+} -match glob -result {*failed}
+
+test log-4 {a sequencer image that d_cosim could not open fails} -body {
+    failure {cacsync::check_log [file join $decks cosim.log]}
+} -match glob -result {*Unable to open*}
+
+test log-5 {a missing log fails} -body {
+    failure {cacsync::check_log [file join $decks none.log]}
+} -match glob -result {no such file*}
+
+# entry script
+
+test simulate-1 {outside a command bench it fails} -body {
+    set code [catch {exec env -u SIGNOFF_DIR [info nameofexecutable] \
+                         [file join $scripts simulate.tcl] benches/detect.sp ref 2>@1} output]
+    list $code [string match "*SIGNOFF_DIR is not set*" $output]
+} -result {1 1}
+
+cleanupTests
