@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each entry is a failure met while building the first circuit, with its cause and the fix.
+Figures are from the schematic (transistor netlists with estimated wire loads) unless an
+entry says otherwise.
+
+Cost of one whole-detector transient
+------------------------------------
+
+The plan budgets one whole-detector transient of 81 clocks (103.3 us) at 120 s of CPU on
+one thread at ss. We timed the detect deck with GNU time, ngspice 45, one thread:
+
+=============================================== ======== =========
+Run                                             Corner   CPU time
+=============================================== ======== =========
+reltol 1e-3, trtol 7, KLU, digital CLK          ss       262 s
+the same                                        tt       258 s
+reltol 1e-4, trtol 7                            tt       506 s
+reltol 1e-4, trtol 1, first 13 us only (*)      ss       83 s
+=============================================== ======== =========
+
+(*) With the RST line driven by a PWL source, since the bridge stops this run at E0.
+
+Tightening reltol to 1e-4 doubles the cost and moves I and Q by 0.01% of full scale
+(vector error 0.309% against 0.294% at tt), so the standard reltol serves the function
+rows. With trtol cut to 1 as well, the run costs 2.5 times as much per microsecond and
+stops at the first edge out of reset (next entry). Matrix loading takes 90% of the time:
+the detector has 463 PSP transistors, 294 of them in the 21 clkdrv instances, and every
+sequencer edge forces small steps through the drivers' transitions. Already cut: CLK is an
+event file read by d_source, so only the bridges into clkdrv are analog breakpoints (a
+d_osc clock forced a step limit of a few ns); KLU; five saved nodes; standard tolerances.
+A longer print step (50 ns against 10 ns) saves 14% but at 200 ns the Icarus shim reports
+time reversal, so 10 ns is kept. The budget is still missed by a factor of 2.2, so it
+stands in ``signoff/pending``. The next cut is in the circuit: the eight T and D lines use
+no complement, and their drivers could drop the complement stage.
+
+Timestep too small at the first edge out of reset
+-------------------------------------------------
+
+Every whole-detector run stopped at E0 + 0.2 ns (2.0705 us), at every corner, with
+"timestep too small" on the supply or bridge branch. At E0 the RST line falls while SI1P,
+SQ1P and B2 rise. Holding RST high, or holding SI1P, SQ1P and B2 low, let the run go on,
+and so did RST from a PWL source with the same edge. Separate bridges per line, the
+trapezoidal method, the sparse solver, 0.25 ns edges and a 0.3 ns cosim delay all failed
+the same way. The cause inside ngspice was not found. The failure needs two bridge ramps that start at
+the same instant, reltol 1e-4 and trtol at 1, which ngspice sets when XSPICE devices are
+present; with trtol at 7 the same run at tt went through.
+Whole-detector decks now set ``reltol=1e-3`` and ``xtrtol=7`` (the usual SPICE values) in
+``benches/detector.inc``; the block benches keep the tighter reltol of the configuration.
+
+Bench supplies overrode the corners
+-----------------------------------
+
+The first benches set ``.param vdd=3.3 dvdd=1.2`` after the corner's own parameters, so
+ngspice used 3.3 V at every corner and the first ss and ff figures of the OTA benches were
+taken at 3.3 V. The lines were removed, and every bench takes ``{vdd}`` and ``{dvdd}``
+from the corner. The OTA figures were taken again (ota_settle 108, 112 and 117 ns,
+ota_loop 80.2 to 80.6 degrees differential, 94.8 to 95.9 degrees common mode, at ss, tt
+and ff).
+
+One co-simulation per ngspice process
+-------------------------------------
+
+The d_cosim instance of the sequencer cannot run a second transient in the same ngspice
+process. The tones and linearity benches need several runs each, so they are command
+benches: ``scripts/simulate.tcl`` writes one deck per input from the detect deck and runs
+each in its own ngspice process.
+
+Measurements that fail quietly
+------------------------------
+
+A ``.meas ... param=`` line that scaled the CLK-to-sampling delay to ns printed "failed"
+(ngspice's insertnumber) while the run went on. The delay is now measured in the control
+section, with its parameters passed by ``.csparam``, and a failed measurement prints an
+error line. ``scripts/simulate.tcl`` fails a run whose log shows an error, an aborted
+transient, a failed measurement or a sequencer image that d_cosim could not open, since
+d_cosim only warns and leaves every line in reset when its image is missing.
+
+A parameter named after a function
+----------------------------------
+
+The input's sign was first a parameter named ``sgn``, which is also an ngspice function,
+and the deck would not parse. It is now ``pol``.
