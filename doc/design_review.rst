@@ -75,4 +75,41 @@ the plan and the specification added cases R1 to R4; they are listed after the f
      - high
      - One ss transient timed first and recorded; 81 clocks; one 100 kHz reference run;
        digital CLK in d_cosim; KLU; faults on short benches.
-     - The recorded time in ``doc/design_notes.rst``; CI wall time of each landing.
+     - The recorded time in the design notes (Cost of one whole-detector transient),
+       262 s at ss against the 120 s budget, which stands in ``signoff/pending``; CI
+       wall time of each landing.
+   * - R1
+     - VDD and DVDD are separate supplies, yet every corner pairs them low with low and
+       high with high. At ss, −20 C, VDD 3.6 V and DVDD 1.08 V the shifter's NMOS has
+       about 0.3 V of overdrive against a PMOS with its full gate drive, and a shifter
+       with little margin at ss never flips.
+     - high
+     - A clkdrv run at that crossing, kept as a row of the project's own.
+     - ``clkdrv`` at ss with VDD 3.6 V and DVDD 1.08 V (project row CLKDRV_ROW).
+   * - R2
+     - The top level exports VCM but not VCMI. A source biased at VCMI (0.9 V against
+       VCM 1.8 V at 3.6 V) injects common-mode charge at every dump, moves the summing
+       nodes to about 0.4 V and can forward-bias switch junctions at a positive peak.
+     - medium
+     - INP and INN are biased at the VCM pin, as the README says. The banks' bottom plates
+       return to VCM in the dump (B lines), and every bench biases its source from the
+       VCM pin.
+     - ``detect``, ``tones``, ``linearity``, ``supply`` and ``startup``, whose source sits
+       on the VCM pin.
+   * - R3
+     - Compression is read from √(I² + Q²). At 30° an output that loses 0.3% at full swing
+       shows 0.19% and passes, while at 0°, where one output carries the whole signal, it
+       misses the 0.2% limit.
+     - medium
+     - The linearity bench runs at θ = 0°.
+     - ``linearity`` (compression) at θ = 0°.
+   * - R4
+     - RST_N released inside the flip-flops' recovery window can start the count a tick
+       early or late: 78 ns, 2.8° at 100 kHz, a 4.9% vector error that changes after
+       each reset.
+     - medium
+     - RST_N must be released synchronously to CLK; the sequencer's documentation and the
+       README say so. Recovery and removal belong in the flow's constraints and slacks.
+     - Not built yet: the flow stands in ``signoff/pending`` with this rule
+       (reset_release_timing).
+

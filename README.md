@@ -1,0 +1,69 @@
+# cacsync
+
+cacsync is a quadrature synchronous detector for the 100 kHz channel of a bioimpedance
+monitor, on IHP SG13G2 with 3.3 V sg13_hv devices. It turns the electrode voltage into
+I and Q outputs and rejects the input's third and fifth harmonics by at least 40 dB,
+which a square-wave chopper cannot do. Each channel samples the input eight times per LO
+period and weights the samples by cos(2πk/8) with ping-pong banks of 17 and 12 unit MIM
+capacitors, so the effective LO is a sampled sinusoid with no lines at 300 or 500 kHz.
+A damped switched-capacitor integrator (pole at 20 kHz) is the low-pass, and a
+SystemVerilog sequencer makes every switch phase from a 12.8 MHz clock.
+
+```
+             +-------------------- channel I ---------------------+
+ INP/INN --+-| mixer_core (C1 17u, C2 12u) -> SUM -> ota + integrator |-- OUTIP/OUTIN
+           | +----------------------------------------------------+
+           | +-------------------- channel Q ---------------------+
+           +-| mixer_core                  -> SUM -> ota + integrator |-- OUTQP/OUTQN
+             +----------------------------------------------------+
+ IREF -> bias (cascode biases, VCM, VCMI) -> both channels
+ CLK, RST_N -> cacsync_seq (RTL, DVDD) -> clkdrv x 21 (1.2 V to 3.3 V) -> switch phases
+```
+
+For an input A·cos(2π·100 kHz·(t − t0) + θ), with t0 the slot-0 sampling instant and A the
+differential peak, the outputs averaged over whole LO periods are I = G0·A·cos θ and
+Q = G0·A·sin θ, with G0 = (34 + 24√2)/64 = 1.0616. Full scale is 2 Vpp differential.
+INP and INN must be biased at the detector's own VCM pin (VDD/2), since every bank's bottom
+plates return to VCM in its dump. Other input common modes have not been simulated.
+RST_N must be released synchronously to CLK (see the sequencer's documentation, Reset and
+start).
+
+## Results
+
+Every figure below comes from the transistor schematics (leaf cells netlisted from xschem,
+estimated wire loads, no layout yet) simulated by `signoff`. Corners are tt (3.3 V, 27 C),
+ss (3.0 V, −20 C) and ff (3.6 V, 85 C), with DVDD at 1.2, 1.08 and 1.32 V.
+
+RESULTS_TABLE
+
+Rows that are not met yet, and parts that are not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+## Building and testing
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem,
+ngspice 45, Icarus Verilog, Tcl 8.6 with tcltest, GNU make, and `signoff`, the sign-off
+command of this machine kind. `signoff` is the project's sign-off: only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list.
+
+| Command | What it does |
+|---|---|
+| `make detect` | builds the netlists and the sequencer, then runs one detect transient at tt and prints I, Q and the vector error (about 5 minutes) |
+| `make test` | builds everything, runs the Tcl measurement tests, runs `signoff run signoff/cacsync.toml` whole and prints the pending list |
+| `make tcltest` | the Tcl measurement tests alone |
+
+`.ci/run` installs what CI needs on a fresh machine and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: mixer_core, ota, integrator, bias, clkdrv |
+| `spice/` | levels above the leaves: cacsync_channel, cacsync_clocks, cacsync |
+| `rtl/` | sequencer and its d_cosim top |
+| `benches/` | ngspice testbenches |
+| `scripts/` | Tcl measurement scripts and the runner of multi-run benches |
+| `tests/` | tcltest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configuration, the locked limits' copy, the pending list |
+| `doc/` | design review, design notes, sequencer |
