@@ -13,9 +13,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/cacsync_seq.sv rtl/cacsync_seq_cosim.sv
 VVP := build/rtl/cacsync_seq.vvp
 
-BENCH_INPUTS := build/bench/clock_detect.txt
+BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 
-.PHONY: all netlists rtl bench-inputs detect test tcltest signoff clean
+.PHONY: all netlists rtl bench-inputs detect test tcltest seq-check signoff clean
 
 all: netlists rtl bench-inputs
 
@@ -36,6 +36,10 @@ bench-inputs: $(BENCH_INPUTS)
 build/bench/clock_detect.txt: scripts/clock_source.tcl | build/bench
 	tclsh $< $@ 26 1400
 
+# startup bench: RST_N released in tick 400, one sample clock after the last supply ramp
+build/bench/clock_startup.txt: scripts/clock_source.tcl | build/bench
+	tclsh $< $@ 400 1420
+
 build/xschem build/rtl build/bench $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
@@ -43,15 +47,28 @@ build/xschem build/rtl build/bench $(XSCHEM_HOME)/.xschem:
 detect: all
 	signoff sim signoff/cacsync.toml detect --corner tt
 
+# the co-simulated sequencer against its weight table and gap rules, outside signoff
+SEQ_DIR := $(CURDIR)/build/seq
+seq-check: all
+	mkdir -p $(SEQ_DIR)
+	printf '* sequencer check\n.param dvdd=1.2\n' > $(SEQ_DIR)/header.spice
+	printf '* no cells\n' > $(SEQ_DIR)/cells.spice
+	SIGNOFF_DIR=$(SEQ_DIR) SIGNOFF_HEADER=$(SEQ_DIR)/header.spice SIGNOFF_NETLIST=$(SEQ_DIR)/cells.spice \
+	    tclsh scripts/simulate.tcl benches/seq_cosim.sp cosim
+	tclsh scripts/seq_check.tcl $(SEQ_DIR)/cosim/seq.dat > $(SEQ_DIR)/figures.txt
+	@cat $(SEQ_DIR)/figures.txt
+	@grep -qx 'seq_errors = 0' $(SEQ_DIR)/figures.txt || { echo 'sequencer check failed'; exit 1; }
+
 tcltest:
 	tclsh tests/all.tcl
 
 signoff: all
 	signoff run signoff/cacsync.toml
 
-test: all tcltest signoff
-	@echo "Pending (signoff/pending):"
-	@cat signoff/pending
+# the pending list is printed whatever signoff says
+test: all tcltest seq-check
+	@status=0; signoff run signoff/cacsync.toml || status=$$?; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -160,16 +160,23 @@ load. Some behaviour of these models is easy to trip over:
 Verification
 ------------
 
-``benches/seq_cosim.sp`` runs the co-simulated sequencer with its bridges for two LO
-periods, and ``scripts/seq_check.tcl`` reads the bridged lines in the middle of every tick.
-It compares them with the weight table above, checks every one-tick gap and the
-T-before-S order from the waveforms alone (the ticks in reset included, so E0 is covered),
-and times the first fall of TI1.
+``make seq-check`` runs ``benches/seq_cosim.sp``, the co-simulated sequencer with its
+bridges for two LO periods, and ``scripts/seq_check.tcl`` reads the bridged lines in the
+middle of every tick. It compares them with the weight table above, checks every one-tick
+gap and the T-before-S order from the waveforms alone (the ticks in reset included, so E0
+is covered), and times the first fall of TI1. The bench has no transistors, so it runs once
+with DVDD at 1.2 V. ``make test`` runs it and fails on any error. These figures are from
+that run:
 
-============== ================================================= =========
-Figure         Meaning                                           tt/ss/ff
-============== ================================================= =========
+============== ================================================= ======
+Figure         Meaning                                           Value
+============== ================================================= ======
 seq_errors     mismatches and gap violations                     0
 checked_ticks  ticks compared, reset ticks included              275
 sampling_tick  first TI1 fall after E0, in ticks, through bridges 14.001
-============== ================================================= =========
+============== ================================================= ======
+
+The whole-detector benches read CLK and RST_N from an event file through d_source
+(``scripts/clock_source.tcl``, built by ``make bench-inputs``) instead of d_osc, because
+d_osc bounds the analog time step. The self-checking bench around the model, the reset test
+and the flow are not built yet and stand in ``signoff/pending``.
