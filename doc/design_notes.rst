@@ -82,3 +82,27 @@ A parameter named after a function
 
 The input's sign was first a parameter named ``sgn``, which is also an ngspice function,
 and the deck would not parse. It is now ``pol``.
+
+Noise contributions of PSP devices
+----------------------------------
+
+In ngspice 45 the integrated-noise plot names each OSDI device's total with a trailing
+space, so no expression can reach it, and its value is wrong. The noise bench sums the
+per-device spectra of the spectral plot and integrates them itself; its own integral of
+the in-band noise (11.602 uV) agrees with ngspice's total (11.587 uV) at tt.
+
+An ``if`` on a missing vector
+-----------------------------
+
+In ngspice 45 an ``if`` whose condition names a vector that does not exist silently takes
+the ``else`` branch. Every bench check is therefore written so that its ``else`` branch is
+the failure, or the vector is set to a failing value before the measurement.
+
+Noise margin
+------------
+
+The noise row is met with margin (18.2, 16.3 and 20.6 uV at tt, ss and ff, from
+``signoff sim`` of the noise bench), but the OTA's input pair gives 8.0 uV of the 10.9 uV
+in band at tt, above the plan's 6 uV allowance for it, and the top current sources
+(XM7, XM8) give 6.4 uV. Larger input and current-source devices, or chopping, would
+restore the allowance.
