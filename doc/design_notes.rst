@@ -106,3 +106,25 @@ The noise row is met with margin (18.2, 16.3 and 20.6 uV at tt, ss and ff, from
 in band at tt, above the plan's 6 uV allowance for it, and the top current sources
 (XM7, XM8) give 6.4 uV. Larger input and current-source devices, or chopping, would
 restore the allowance.
+
+Level shifter at high VDD and low DVDD
+--------------------------------------
+
+The review feared that at ss, −20 C, VDD 3.6 V and DVDD 1.08 V the shifter's NMOS, with
+about 0.3 V of overdrive, could not pull down against its PMOS. It does: at full drive M1
+and M2 carry about eight times the current of the 0.3 um PMOS loads, and the clkdrv bench
+still sees every edge with both input levels moved 20% of DVDD inside the rails (22.5% with
+the kit's mos_sf devices, run by hand). The slowest edge there is 2.68 ns (schematic,
+``signoff sim`` of clkdrv at ss with the crossing supplies). The slowest edge found anywhere
+is Y rising at ss, 85 C, 3.0 V (3.82 ns, by hand, not a signoff corner), set by P2 charging
+LATCHB and the small N3. Two resizings would bring it to about 3.5 ns; neither is applied
+yet.
+
+Known gaps in the first cut
+---------------------------
+
+- Every line has the same clkdrv. The plan scales the C2 switches and their drivers to 12/17
+  of C1's so that both banks see the same delay; the switches are scaled but the drivers
+  are not.
+- The top level gives each B line 40 fF of wire, while the clkdrv bench loads its output
+  with 100 fF as well as two mixer_cores.

@@ -85,7 +85,9 @@ the plan and the specification added cases R1 to R4; they are listed after the f
        with little margin at ss never flips.
      - high
      - A clkdrv run at that crossing, kept as a row of the project's own.
-     - ``clkdrv`` at ss with VDD 3.6 V and DVDD 1.08 V (project row CLKDRV_ROW).
+     - ``clkdrv`` at ss with VDD 3.6 V and DVDD 1.08 V, project rows clkdrv_delay_crossing
+       and clkdrv_flip_margin_crossing. The shifter flips with both input levels 20% of
+       DVDD inside the rails (schematic, ``signoff sim`` of clkdrv at ss).
    * - R2
      - The top level exports VCM but not VCMI. A source biased at VCMI (0.9 V against
        VCM 1.8 V at 3.6 V) injects common-mode charge at every dump, moves the summing
