@@ -1,0 +1,161 @@
+* cacsync startup: supplies ramped from zero, output common mode and INP-to-INN current
+.param order=0 clocks=64 amp=1.0
+
+* ramp order: 0 together, 1 VDD late, 2 DVDD late
+* A late supply starts at tlate, and in order 0 both start there. The last ramp then ends
+* at tlast in every order, so one reset release and one measuring instant serve all three.
+.param tramp=10u tlate=20u tlast={tlate+tramp}
+.param vdd_start={order == 2 ? 0 : tlate}
+.param dvdd_start={order == 1 ? 0 : tlate}
+
+* timing: CLK rises at (k + 1/2)*tclk. RST_N is released mid-tick in tick nrst, one sample
+* clock after the last ramp ends, as a power-on reset would; nrst must match the event file.
+.param fclk=12.8meg tclk={1/fclk} tslot={16*tclk} tick0=14
+.param nrst=400 rst_release={nrst*tclk} te0={(nrst+0.5)*tclk} t0={te0+tick0*tclk}
+.param tmeas={tlast+clocks*tslot} tavg={tmeas-8*tslot} tstop={tmeas}
+
+* solver, as for the other whole-detector runs
+.options klu reltol=1e-3 xtrtol=7
+
+* supplies
+Vvdd vdd_source 0 pwl(0 0 {tramp} {vdd}) td={vdd_start}
+Rvdd vdd_source vdd 1
+Vdvdd dvdd_source 0 pwl(0 0 {tramp} {dvdd}) td={dvdd_start}
+Rdvdd dvdd_source dvdd 1
+
+* reference current in proportion to VDD, as from a generator on the same supply
+Gref vdd iref vdd_source 0 {10u/vdd}
+Rref vdd iref 5meg
+
+* source: DC at the full-scale peak around VDD/2, through 1 kohm a side
+* The legs follow the VDD ramp, not the VCM pin, because VCM steps when reset first closes
+* and legs that followed it would charge the two pins unequally, which reads as current
+* from INP to INN. A switch short sees the whole differential.
+Einp srcp 0 vdd 0 {(1+amp/vdd)/2}
+Einn srcn 0 vdd 0 {(1-amp/vdd)/2}
+Rsrcp srcp inp 1k
+Rsrcn srcn inn 1k
+
+.include ../spice/cacsync.spice
+
+* sequencer in Icarus, as in the detector testbench
+asource [clk rst_n] clock_reset
+.model clock_reset d_source input_file="$ROOT/build/bench/clock_startup.txt"
+aseq [clk rst_n] [~seq20 seq19 ~seq18 seq17 seq16 seq15 ~seq14 seq13 seq12 seq11 ~seq10
++ seq9 seq8 seq7 ~seq6 seq5 seq4 seq3 ~seq2 seq1 seq0] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cacsync_seq.vvp"] delay=0.2n
+
+* sequencer outputs: kit buffers on the ramping DVDD
+* The kit's cells are left to ngspice, which expands $PDK_ROOT itself. The short .inc
+* keeps the deck expansion of the command benches from inlining the whole library.
+.inc $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.model logic_level dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.2n t_fall=0.2n
+aout [seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 seq8 seq9 seq10 seq11 seq12 seq13 seq14 seq15 seq16
++ seq17 seq18 seq19 seq20] [in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13
++ in14 in15 in16 in17 in18 in19 in20] logic_level
+xbuf0 ph0 in0 dvdd 0 sg13g2_buf_1
+xbuf1 ph1 in1 dvdd 0 sg13g2_buf_1
+xbuf2 ph2 in2 dvdd 0 sg13g2_buf_1
+xbuf3 ph3 in3 dvdd 0 sg13g2_buf_1
+xbuf4 ph4 in4 dvdd 0 sg13g2_buf_1
+xbuf5 ph5 in5 dvdd 0 sg13g2_buf_1
+xbuf6 ph6 in6 dvdd 0 sg13g2_buf_1
+xbuf7 ph7 in7 dvdd 0 sg13g2_buf_1
+xbuf8 ph8 in8 dvdd 0 sg13g2_buf_1
+xbuf9 ph9 in9 dvdd 0 sg13g2_buf_1
+xbuf10 ph10 in10 dvdd 0 sg13g2_buf_1
+xbuf11 ph11 in11 dvdd 0 sg13g2_buf_1
+xbuf12 ph12 in12 dvdd 0 sg13g2_buf_1
+xbuf13 ph13 in13 dvdd 0 sg13g2_buf_1
+xbuf14 ph14 in14 dvdd 0 sg13g2_buf_1
+xbuf15 ph15 in15 dvdd 0 sg13g2_buf_1
+xbuf16 ph16 in16 dvdd 0 sg13g2_buf_1
+xbuf17 ph17 in17 dvdd 0 sg13g2_buf_1
+xbuf18 ph18 in18 dvdd 0 sg13g2_buf_1
+xbuf19 ph19 in19 dvdd 0 sg13g2_buf_1
+xbuf20 ph20 in20 dvdd 0 sg13g2_buf_1
+
+xdut inp inn iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20
++ outip outin outqp outqn vcm vdd dvdd 0 cacsync
+
+* next stage
+Cloadip outip 0 1p
+Cloadin outin 0 1p
+Cloadqp outqp 0 1p
+Cloadqn outqn 0 1p
+
+.csparam t0={t0} te0={te0} tclk={tclk} tavg={tavg} tmeas={tmeas} tstop={tstop}
+.csparam rst_release={rst_release} vsupply={vdd} order={order}
+
+.control
+save v(outip) v(outin) v(outqp) v(outqn) v(vcm) v(srcp) v(inp) v(srcn) v(inn) v(xdut.ti1)
+shell rm -f startup.txt
+
+* Start from every node at 0 V, the true state with both supplies at zero. An operating
+* point there is nearly singular and at ss needs gmin and source stepping, after which the
+* d_source events are lost and the sequencer never leaves reset.
+* The step is held to 5 ns because at ss, with 10 ns, it collapses while the clkdrv latches
+* resolve on the ramps (VDD near 1.1 V). It costs nothing once the clocks run.
+tran 5n $&tstop uic
+let failures = 0
+if order < 0 | order > 2 | order ne floor(order)
+  echo "Error: order $&order is none of 0, 1, 2"
+  let failures = failures + 1
+end
+
+* a window past the last point reads 0 without failing, so check the span first
+let tend = vecmax(time)
+if tend < tmeas*(1 - 1e-9)
+  echo "Error: the transient ends at $&tend, before $&tmeas"
+  let failures = failures + 1
+end
+
+* the sequencer must have left reset: the first slot-0 sampling edge within a tick of t0
+let first_sample = -1
+let half = vsupply/2
+meas tran first_sample when v(xdut.ti1)=$&half fall=1 td=$&te0
+let late = first_sample - t0
+if first_sample < 0
+  echo "Error: TI1 never falls after the reset release"
+  let failures = failures + 1
+else
+  if late < 0 | late > tclk
+    echo "Error: first sampling edge $&late s after t0, expected within one tick"
+    let failures = failures + 1
+  end
+end
+
+* output common mode against VCM, mean over the LO period that ends at tmeas
+let cm_i = (v(outip) + v(outin))/2 - v(vcm)
+let cm_q = (v(outqp) + v(outqn))/2 - v(vcm)
+let cm_err_i = 1e9
+let cm_err_q = 1e9
+meas tran cm_err_i avg cm_i from=$&tavg to=$&tmeas
+meas tran cm_err_q avg cm_q from=$&tavg to=$&tmeas
+if abs(cm_err_i) > 1e8 | abs(cm_err_q) > 1e8
+  echo "Error: output common mode not measured"
+  let failures = failures + 1
+end
+let cm_err_mv = 1e3*abs(cm_err_i)
+if abs(cm_err_q) > abs(cm_err_i)
+  let cm_err_mv = 1e3*abs(cm_err_q)
+end
+
+* INP-to-INN current: the differential part of the two leg currents, up to the reset release
+let inp_to_inn = ((v(srcp) - v(inp)) - (v(srcn) - v(inn)))/2000
+let inp_to_inn_abs = abs(inp_to_inn)
+let peak_inp_inn = -1
+meas tran peak_inp_inn max inp_to_inn_abs from=0 to=$&rst_release
+if peak_inp_inn < 0
+  echo "Error: INP-to-INN current not measured"
+  let failures = failures + 1
+end
+let peak_inp_inn_ua = 1e6*peak_inp_inn
+
+print cm_err_i cm_err_q cm_err_mv peak_inp_inn_ua late
+if failures = 0
+  echo "cm_err_mv $&cm_err_mv" > startup.txt
+  echo "peak_inp_inn_ua $&peak_inp_inn_ua" >> startup.txt
+end
+.endc
+.end
