@@ -46,9 +46,8 @@ aseq [clk rst_n] [~seq20 seq19 ~seq18 seq17 seq16 seq15 ~seq14 seq13 seq12 seq11
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cacsync_seq.vvp"] delay=0.2n
 
 * sequencer outputs: kit buffers on the ramping DVDD
-* The kit's cells are left to ngspice, which expands $PDK_ROOT itself. The short .inc
-* keeps the deck expansion of the command benches from inlining the whole library.
-.inc $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* The kit's cells are left to ngspice, which expands $PDK_ROOT itself.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model logic_level dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.2n t_fall=0.2n
 aout [seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 seq8 seq9 seq10 seq11 seq12 seq13 seq14 seq15 seq16
 + seq17 seq18 seq19 seq20] [in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13

@@ -128,3 +128,32 @@ Known gaps in the first cut
   are not.
 - The top level gives each B line 40 fF of wire, while the clkdrv bench loads its output
   with 100 fF as well as two mixer_cores.
+
+Sequencer stuck in reset after a stepped operating point
+--------------------------------------------------------
+
+With both supplies at 0 V the operating point of the startup bench at ss converged only
+through gmin and source stepping, and after that the d_source CLK and RST_N stayed unknown
+for the whole run. The sequencer never left reset and the log said nothing. The startup
+transient now starts with ``uic`` (every node at 0 V, which is the true state at power-up),
+and the deck checks that TI1 falls after the reset release. The detect, tones, linearity
+and supply runs also pass through gmin stepping (a singular node in the bias divider), but
+their sequencer does leave reset, since their clk_to_sample measurement would fail
+otherwise.
+
+Step collapse while the supplies ramp
+-------------------------------------
+
+At ss, with both supplies ramping together, the startup run stopped at 23.7 us (VDD 1.12 V,
+DVDD 0.40 V) with "timestep too small" while the clkdrv latches resolved. A 5 ns step limit
+passes at the same CPU time. reltol 1e-4 also passes but costs 501 s a run against about
+290 s.
+
+Deck expansion and kit paths
+----------------------------
+
+``scripts/simulate.tcl`` inlines every ``.include`` itself and first took a path that
+starts with ``$PDK_ROOT`` as relative, which broke the startup deck's include of the kit's
+standard cells. Such a path is now left to ngspice, which expands it. ngspice 45 also returns 0 with no "failed" from a
+``meas ... avg`` whose window runs past the end of the data, so the startup deck checks the
+time span first, and every other window ends before the transient does.

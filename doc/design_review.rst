@@ -62,8 +62,9 @@ the plan and the specification added cases R1 to R4; they are listed after the f
        complement made from the other latch node half-opens every transmission gate.
      - medium
      - ``clkdrv`` makes YB from Y in the VDD domain and powers up with its switch open.
-     - ``startup`` over three ramp orders, printing the peak INP current while the
-       switches must be open; ``clkdrv`` power-up case.
+     - ``startup`` over three ramp orders prints the peak INP-to-INN current while the
+       switches must be open (at most 0.30 uA, where one closed switch would draw about
+       500 uA); ``clkdrv`` rows clkdrv_powerup_y and clkdrv_powerup_yb.
    * - 8
      - The skew budget left out the source RC: even slots load 1 kΩ with 1.84 pF, odd
        slots with 1.30 pF, and at 1.7 ns of skew 500 kHz rejection is 50.2 dB.

@@ -25,7 +25,8 @@ proc cacsync::environment {name} {
 }
 
 # Inlines every .include of PATH, each relative to the file that names it, and drops the
-# title line of the top deck.
+# title line of the top deck. A path that starts with a variable ($PDK_ROOT) is left to
+# ngspice, which expands it.
 proc cacsync::expand_deck {path {depth 0}} {
     if {$depth > 8} {
         fail "includes nested too deep at $path"
@@ -36,7 +37,8 @@ proc cacsync::expand_deck {path {depth 0}} {
     }
     set out {}
     foreach line $lines {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]
+                && [string index $name 0] ne "\$"} {
             if {[file pathtype $name] ne "absolute"} {
                 set name [file join [file dirname $path] $name]
             }

@@ -27,6 +27,11 @@ test expand-1 {includes are inlined, title, .lib and .end dropped} -body {
         [expr {[string first theta+ [string map {" " ""} $text]] > 0}]
 } -result {1 0 0 0 1}
 
+test expand-4 {an include through a variable is left to ngspice} -body {
+    set text [cacsync::expand_deck [file join $decks top.sp]]
+    regexp -line -inline {^\.include \$PDK_ROOT.*$} $text
+} -result {{.include $PDK_ROOT/kit/cells.spice}}
+
 test expand-2 {a deck that includes itself fails} -body {
     failure {cacsync::expand_deck [file join $decks loop.sp]}
 } -match glob -result {includes nested too deep*}
