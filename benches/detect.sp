@@ -6,7 +6,7 @@
 
 .control
 save v(outip) v(outin) v(outqp) v(outqn) v(xdut.ti1)
-tran 10n $&tstop
+tran 10n $&tstop uic
 let vi = v(outip) - v(outin)
 let vq = v(outqp) - v(outqn)
 wrdata detect.dat vi vq

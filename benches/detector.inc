@@ -16,6 +16,10 @@
 * too small), and the run costs two and a half times as much.
 .options klu reltol=1e-3 xtrtol=7
 
+* Transients start from zero (uic) and the reset time brings the bias up. Under MOS and
+* resistor mismatch together the operating point of the whole detector does not converge,
+* and the transient operating point that ngspice falls back on ran past 30 minutes.
+
 * supplies and reference
 Vvdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}

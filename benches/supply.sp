@@ -7,7 +7,7 @@
 
 .control
 save i(vvdd) v(outip) v(outin)
-tran 10n $&tstop
+tran 10n $&tstop uic
 let idd = 1
 let from = tstop - 80u
 meas tran idd avg i(vvdd) from=$&from to=$&tstop

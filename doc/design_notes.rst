@@ -157,3 +157,22 @@ starts with ``$PDK_ROOT`` as relative, which broke the startup deck's include of
 standard cells. Such a path is now left to ngspice, which expands it. ngspice 45 also returns 0 with no "failed" from a
 ``meas ... avg`` whose window runs past the end of the data, so the startup deck checks the
 time span first, and every other window ends before the transient does.
+
+Operating point under mismatch
+------------------------------
+
+In the first whole CI run every mismatch sample of the tones bench ran into its 30-minute
+limit. With MOS and resistor mismatch together (either alone converges) the operating point
+of the whole detector fails gmin and source stepping, and the transient operating point
+that ngspice falls back on did not end. The whole-detector decks now start the transient
+from zero (``uic``) and let the 2 us of reset bring the bias up. At tt the vector error
+moved from 0.2942% to 0.2930%, and the failing sample ran through in 263 s (vector error
+0.194%).
+
+Compression at ss
+-----------------
+
+The compression row is met at every corner, but with little margin at ss: 0.189% against
+the specification's 0.2% (0.112% at ff, 0.003% at tt, first whole CI run). The plan budgets
+0.1%. At θ = 0 the I outputs swing VCM ± 0.53 V at VDD 3.0 V, and the OTA's output stage
+is the likely limit there. It is to be looked at when the corners are closed.
