@@ -35,7 +35,8 @@ the plan and the specification added cases R1 to R4; they are listed after the f
      - Slots count from the first rising CLK edge that sees RST_N high; benches release
        RST_N mid-tick and compute t0 from the CLK source; the CLK-to-sampling delay is
        measured on its own.
-     - ``detect`` prints ``clk_to_sample_ns`` (a goal holds it at 5 ns); function rows.
+     - ``detect`` prints ``clk_to_sample_ns``, held at 5 ns by the project row clk_to_sample;
+       function rows.
    * - 4
      - With Cd reset in the first half of a slot and placed across Cf in the second, the
        output sits above its damped level for half of every slot and G0 reads 8.5% high.
@@ -63,8 +64,9 @@ the plan and the specification added cases R1 to R4; they are listed after the f
      - medium
      - ``clkdrv`` makes YB from Y in the VDD domain and powers up with its switch open.
      - ``startup`` over three ramp orders prints the peak INP-to-INN current while the
-       switches must be open (at most 0.30 uA, where one closed switch would draw about
-       500 uA); ``clkdrv`` rows clkdrv_powerup_y and clkdrv_powerup_yb.
+       switches must be open, held at 5 uA by the project row startup_input_current (one
+       closed switch would draw about 500 uA); ``clkdrv`` rows clkdrv_powerup_y and
+       clkdrv_powerup_yb.
    * - 8
      - The skew budget left out the source RC: even slots load 1 kΩ with 1.84 pF, odd
        slots with 1.30 pF, and at 1.7 ns of skew 500 kHz rejection is 50.2 dB.
