@@ -176,3 +176,15 @@ The compression row is met at every corner, but with little margin at ss: 0.189%
 the specification's 0.2% (0.112% at ff, 0.003% at tt, first whole CI run). The plan budgets
 0.1%. At θ = 0 the I outputs swing VCM ± 0.53 V at VDD 3.0 V, and the OTA's output stage
 is the likely limit there. It is to be looked at when the corners are closed.
+
+Time reversal in the Icarus shim
+--------------------------------
+
+In the second whole CI run four command-bench runs (of 43) printed "Error: time reversal
+... in Icarus Shim VPI!" two to six times, and ``scripts/simulate.tcl`` voided them. The
+shim prints it when ngspice rejects an analog step that ended on a CLK edge after the
+sequencer had already run to that edge; the shim keeps its state instead of stepping back.
+The linearity run at tt with three of these lines gave I = 1.05884 V and Q = −0.00118 V,
+the same to five digits as the same run without them in the first CI run, so the line
+alone no longer voids a run. Any other error in the same log still does. signoff's own deck
+runs (detect, supply) would still be voided by such a line; none printed one so far.

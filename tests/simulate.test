@@ -93,6 +93,14 @@ test log-5 {a missing log fails} -body {
     failure {cacsync::check_log [file join $decks none.log]}
 } -match glob -result {no such file*}
 
+test log-6 {time reversal lines of the Icarus shim alone pass} -body {
+    cacsync::check_log [file join $decks reversal.log]
+} -result {}
+
+test log-7 {time reversal does not hide a real failure after it} -body {
+    failure {cacsync::check_log [file join $decks reversal_abort.log]}
+} -match glob -result {*Timestep too small*}
+
 # entry script
 
 test simulate-1 {outside a command bench it fails} -body {
