@@ -34,33 +34,33 @@ Every figure below comes from the transistor schematics (leaf cells netlisted fr
 estimated wire loads, no layout yet) simulated by `signoff`. Corners are tt (3.3 V, 27 C),
 ss (3.0 V, −20 C) and ff (3.6 V, 85 C), with DVDD at 1.2, 1.08 and 1.32 V.
 
-The figures are the worst over the corners, from the first whole CI run (`.ci/run`, which
-calls `signoff run signoff/cacsync.toml`) on commit 3f7c4d8. That run took the
-whole-detector transients from an operating point; they now start from zero, which moved
-the tt vector error from 0.2942% to 0.2930% in a run by hand.
+The figures are the worst over the corners and the five mismatch samples, from a whole CI
+run (`.ci/run`, which calls `signoff run signoff/cacsync.toml`) on commit 3093d00. The
+later commits change only the pending list and the documents.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| I/Q vector error, full scale, 30°, tt | ≤ 1% | 0.294% | tt | schematic |
-| I/Q vector error, every corner | ≤ 2% | 0.346% | ff | schematic |
-| 300 kHz rejection | ≥ 40 dB | 60.5 dB | tt | schematic |
-| 500 kHz rejection | ≥ 40 dB | 58.2 dB | tt | schematic |
-| 300 and 500 kHz rejection, five mismatch samples | ≥ 40 dB | no figure (time-out) | tt | schematic |
-| compression, 2 Vpp against 0.2 Vpp, θ = 0 | ≤ 0.2% | 0.189% | ss | schematic |
+| I/Q vector error, full scale, 30°, tt | ≤ 1% | 0.293% | tt | schematic |
+| I/Q vector error, every corner | ≤ 2% | 0.345% | ff | schematic |
+| 300 kHz rejection | ≥ 40 dB | 60.6 dB | ss | schematic |
+| 500 kHz rejection | ≥ 40 dB | 58.3 dB | tt | schematic |
+| 300 kHz rejection, five mismatch samples | ≥ 40 dB | 57.3 dB | tt, sample 2 | schematic |
+| 500 kHz rejection, five mismatch samples | ≥ 40 dB | 55.9 dB | tt, sample 2 | schematic |
+| compression, 2 Vpp against 0.2 Vpp, θ = 0 | ≤ 0.2% | 0.185% | ss | schematic |
 | OTA settling to 0.05% | ≤ 500 ns | 117 ns | ff | schematic |
 | differential loop phase margin | ≥ 60° | 80.2° | ss | schematic |
 | common-mode loop phase margin | ≥ 60° | 94.8° | ff | schematic |
 | input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C) | ≤ 40 µV rms | 20.6 µV | ff | schematic |
 | supply current with IREF, 3.3 V, 27 C | ≤ 900 µA | 335 µA | tt | schematic |
 | output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 4.2 mV | tt | schematic |
-| peak INP-to-INN current during start-up (own row) | ≤ 5 µA | 0.30 µA | tt | schematic, by `signoff sim` |
-| CLK edge to top-plate opening (own row) | ≤ 5 ns | 1.03 ns | ss | schematic, by `signoff sim` |
+| peak INP-to-INN current during start-up (own row) | ≤ 5 µA | 0.30 µA | tt | schematic |
+| CLK edge to top-plate opening (own row) | ≤ 5 ns | 1.01 ns | ss | schematic |
 | clkdrv slowest edge, ss at VDD 3.6 V and DVDD 1.08 V (own row) | ≤ 4 ns | 2.68 ns | ss | schematic |
 | model rows, sequencer bench, reset test and flow | | not built yet | | |
 
-The two rows marked "by `signoff sim`" were not rows in that CI run; their figures are
-from single-bench `signoff sim` runs made while the benches were written (detect at ss,
-startup at tt).
+That run ended SIGNOFF FAIL only because two pending rows (the model's stretch rows) had
+nothing failing under them, which the pending list now handles. The compression margin at
+ss is thin (design notes, Compression at ss).
 
 Rows that are not met yet, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints.
