@@ -33,16 +33,11 @@ Vinn srcn incm sin(0 {nhalf} {fin} 0 0 {phase})
 Rsrcp srcp inp 1k
 Rsrcn srcn inn 1k
 
-.include ../spice/cacsync.spice
+.include detector_core.inc
 
-* sequencer in Icarus, CLK and RST_N from a file of events (make bench-inputs);
-* the six lines that are high in reset leave Icarus inverted, because d_cosim
-* outputs read 0 until Icarus has run
+* CLK and RST_N from a file of events (make bench-inputs)
 asource [clk rst_n] clock_reset
 .model clock_reset d_source input_file="$ROOT/build/bench/clock_detect.txt"
-aseq [clk rst_n] [~seq20 seq19 ~seq18 seq17 seq16 seq15 ~seq14 seq13 seq12 seq11 ~seq10
-+ seq9 seq8 seq7 ~seq6 seq5 seq4 seq3 ~seq2 seq1 seq0] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cacsync_seq.vvp"] delay=0.2n
 
 * standard-cell outputs: 0.2 ns edges through 1 kohm
 .model cell_output dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.2n t_fall=0.2n
@@ -70,12 +65,3 @@ rout17 out17 ph17 1k
 rout18 out18 ph18 1k
 rout19 out19 ph19 1k
 rout20 out20 ph20 1k
-
-xdut inp inn iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20
-+ outip outin outqp outqn vcm vdd dvdd 0 cacsync
-
-* next stage
-Cloadip outip 0 1p
-Cloadin outin 0 1p
-Cloadqp outqp 0 1p
-Cloadqn outqn 0 1p

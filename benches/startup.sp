@@ -36,14 +36,11 @@ Einn srcn 0 vdd 0 {(1-amp/vdd)/2}
 Rsrcp srcp inp 1k
 Rsrcn srcn inn 1k
 
-.include ../spice/cacsync.spice
+.include detector_core.inc
 
-* sequencer in Icarus, as in the detector testbench
+* CLK and RST_N, released after the ramps
 asource [clk rst_n] clock_reset
 .model clock_reset d_source input_file="$ROOT/build/bench/clock_startup.txt"
-aseq [clk rst_n] [~seq20 seq19 ~seq18 seq17 seq16 seq15 ~seq14 seq13 seq12 seq11 ~seq10
-+ seq9 seq8 seq7 ~seq6 seq5 seq4 seq3 ~seq2 seq1 seq0] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cacsync_seq.vvp"] delay=0.2n
 
 * sequencer outputs: kit buffers on the ramping DVDD
 * The kit's cells are left to ngspice, which expands $PDK_ROOT itself.
@@ -73,15 +70,6 @@ xbuf17 ph17 in17 dvdd 0 sg13g2_buf_1
 xbuf18 ph18 in18 dvdd 0 sg13g2_buf_1
 xbuf19 ph19 in19 dvdd 0 sg13g2_buf_1
 xbuf20 ph20 in20 dvdd 0 sg13g2_buf_1
-
-xdut inp inn iref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20
-+ outip outin outqp outqn vcm vdd dvdd 0 cacsync
-
-* next stage
-Cloadip outip 0 1p
-Cloadin outin 0 1p
-Cloadqp outqp 0 1p
-Cloadqn outqn 0 1p
 
 .csparam t0={t0} te0={te0} tclk={tclk} tavg={tavg} tmeas={tmeas} tstop={tstop}
 .csparam rst_release={rst_release} vsupply={vdd} order={order}
