@@ -188,3 +188,12 @@ The linearity run at tt with three of these lines gave I = 1.05884 V and Q = −
 the same to five digits as the same run without them in the first CI run, so the line
 alone no longer voids a run. Any other error in the same log still does. signoff's own deck
 runs (detect, supply) would still be voided by such a line; none printed one so far.
+
+Goals and pending rows that signoff refused
+-------------------------------------------
+
+Two ``[[goal]]`` entries on bench figures (the CLK-to-sample delay and the start-up input
+current) failed the first whole run, because a goal can only name the figure of a row.
+They are rows of our own now (clk_to_sample, startup_input_current). In the second run
+signoff failed the pending rows of the two stretch rows of the model, since a stretch row
+fails nothing; they stand under a key of our own in the pending list.
