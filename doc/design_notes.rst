@@ -101,8 +101,8 @@ the failure, or the vector is set to a failing value before the measurement.
 Noise margin
 ------------
 
-The noise row is met with margin (18.2, 16.3 and 20.6 uV at tt, ss and ff, from
-``signoff sim`` of the noise bench), but the OTA's input pair gives 8.0 uV of the 10.9 uV
+The noise row is met with margin (18.19, 16.29 and 20.55 uV at tt, ss and ff, from
+``signoff sim`` of the noise bench with the mixer_core cell as the OTA's load), but the OTA's input pair gives 8.0 uV of the 10.9 uV
 in band at tt, above the plan's 6 uV allowance for it, and the top current sources
 (XM7, XM8) give 6.4 uV. Larger input and current-source devices, or chopping, would
 restore the allowance.

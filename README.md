@@ -35,8 +35,11 @@ estimated wire loads, no layout yet) simulated by `signoff`. Corners are tt (3.3
 ss (3.0 V, −20 C) and ff (3.6 V, 85 C), with DVDD at 1.2, 1.08 and 1.32 V.
 
 The figures are the worst over the corners and the five mismatch samples, from a whole CI
-run (`.ci/run`, which calls `signoff run signoff/cacsync.toml`) on commit 3093d00. The
-later commits change only the pending list and the documents.
+run (`.ci/run`, which calls `signoff run signoff/cacsync.toml`) on commit 3093d00, except
+noise. The noise bench was then changed to load the OTA with the mixer_core cell itself
+instead of a copy of its banks, and its figure is from `signoff sim` of that bench at tt,
+ss and ff (18.19, 16.29 and 20.55 µV). The other later commits change the pending list,
+the documents, and how the whole-detector testbenches include their shared lines.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -50,7 +53,7 @@ later commits change only the pending list and the documents.
 | OTA settling to 0.05% | ≤ 500 ns | 117 ns | ff | schematic |
 | differential loop phase margin | ≥ 60° | 80.2° | ss | schematic |
 | common-mode loop phase margin | ≥ 60° | 94.8° | ff | schematic |
-| input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C) | ≤ 40 µV rms | 20.6 µV | ff | schematic |
+| input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C) | ≤ 40 µV rms | 20.55 µV | ff | schematic, by `signoff sim` |
 | supply current with IREF, 3.3 V, 27 C | ≤ 900 µA | 335 µA | tt | schematic |
 | output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 4.2 mV | tt | schematic |
 | peak INP-to-INN current during start-up (own row) | ≤ 5 µA | 0.30 µA | tt | schematic |
