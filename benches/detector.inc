@@ -1,10 +1,11 @@
 * whole-detector testbench: supplies, reference, sequencer, input and loads
 
 * timing: CLK rises at (k + 1/2)*tclk, RST_N is released mid-tick at nrst*tclk,
-* E0 = (nrst + 1/2)*tclk and the slot-0 sampling instant is t0 = E0 + 14 ticks
+* E0 = (nrst + 1/2)*tclk and the slot-0 sampling instant is t0 = E0 + 14 ticks;
+* the run ends nslots sample clocks after E0
 .param fclk=12.8meg tclk={1/fclk} nrst=26 tick0=14
 .param rst_release={nrst*tclk} te0={(nrst+0.5)*tclk} t0={te0+tick0*tclk}
-.param tslot={16*tclk} tstop={te0+81*tslot}
+.param tslot={16*tclk} nslots=81 tstop={te0+nslots*tslot}
 
 * input: amp*cos(2*pi*fin*(t - t0) + theta), pol flips it; the deck sets amp, fin, theta, pol
 .param phase={theta + 90 - 360*fin*t0}

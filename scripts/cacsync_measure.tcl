@@ -225,6 +225,13 @@ proc cacsync::inverted_pair_amplitude {positive negative start periods} {
     return [expr {hypot(0.5 * ($ip - $in), 0.5 * ($qp - $qn))}]
 }
 
+# The detector's own offset: the mean of two runs with the input inverted, as a magnitude.
+proc cacsync::inverted_pair_offset {positive negative start periods} {
+    lassign [detect_iq $positive $start $periods] ip qp
+    lassign [detect_iq $negative $start $periods] in qn
+    return [expr {hypot(0.5 * ($ip + $in), 0.5 * ($qp + $qn))}]
+}
+
 proc cacsync::rejection_db {reference tone label} {
     if {$reference <= 0.0} {
         fail "reference amplitude is zero"
@@ -476,23 +483,53 @@ proc cacsync::sequencer_check {path} {
         fail "$path: no clock edge after the reset release"
     }
 
-    # line states in the middle of every tick, reset ticks first
     set first [expr {-int(floor(($e0 - [lindex $clock_times 0]) / $period - 0.5))}]
-    set last [expr {int(floor(([lindex $clock_times end] - $e0) / $period - 0.5))}]
-    if {$last < 0} {
-        fail "$path: the run ends before the first tick"
+    set result [check_phase_states [lrange $waves 2 end] $e0 $period $level $first]
+    dict incr result errors $errors
+    dict set result messages [concat $messages [dict get $result messages]]
+
+    # slot-0 sampling instant, in ticks after E0
+    lassign [lindex $waves [expr {2 + [lsearch -exact $phase_lines TI1]}]] times values
+    set sampling -1.0
+    foreach fall [crossings $times $values $level -1] {
+        if {$fall > $e0} {
+            set sampling [expr {($fall - $e0) / $period}]
+            break
+        }
+    }
+    if {$sampling < 14.0 || $sampling > 14.0 + 1e-9 / $period} {
+        dict incr result errors
+        dict lappend result messages "TI1 does not fall within 1 ns after E0 + 14 ticks"
+    }
+    dict set result sampling $sampling
+    dict set result e0 $e0
+    dict set result period $period
+    return $result
+}
+
+# Checks the 21 phase lines WAVES (each {times values}, in phase_lines order) against the
+# weight table and the gap rules, in the middle of every tick from tick FIRST after E0 to the
+# last whole tick of the data. Returns a dict of errors, ticks, signs and messages.
+proc cacsync::check_phase_states {waves e0 period level first} {
+    variable phase_lines
+    lassign [lindex $waves 0] times
+    set last [expr {int(floor(([lindex $times end] - $e0) / $period - 0.5))}]
+    if {$last < $first} {
+        fail "the data ends before tick $first"
     }
     set ticks {}
     set states {}
     for {set n $first} {$n <= $last} {incr n} {
         set t [expr {$e0 + ($n + 0.5) * $period}]
         set state {}
-        foreach line $phase_lines wave [lrange $waves 2 end] {
+        foreach line $phase_lines wave $waves {
             dict set state $line [expr {[value_at {*}$wave $t] > $level}]
         }
         lappend ticks $n
         lappend states $state
     }
+    set messages {}
+    set errors 0
 
     # against the weight table
     foreach n $ticks state $states {
@@ -561,22 +598,84 @@ proc cacsync::sequencer_check {path} {
         lappend signs $channel $pattern
     }
 
-    # slot-0 sampling instant, in ticks after E0
-    lassign [lindex $waves [expr {2 + [lsearch -exact $phase_lines TI1]}]] times values
-    set sampling -1.0
-    foreach fall [crossings $times $values $level -1] {
-        if {$fall > $e0} {
-            set sampling [expr {($fall - $e0) / $period}]
-            break
+    return [dict create errors $errors ticks [llength $ticks] signs $signs messages $messages \
+                first $first last $last]
+}
+
+# Checks the phase lines as they reach the switches in a whole-detector run. PATH holds
+# "t v" pairs of the 21 driver outputs; CLK rises at E0 + n*PERIOD and LEVEL is VDD/2.
+# Besides the states in every tick, every edge of every line must belong to the CLK edge
+# that the schedule gives it: the same count, the same direction, and no more than
+# edge_window after that edge. Returns the dict of check_phase_states with edges (the count)
+# and clk_to_sample (CLK edge at E0 + 14 ticks to TI1 falling, in s).
+namespace eval cacsync {
+    variable edge_window 10e-9
+}
+
+proc cacsync::switch_sequence_check {path e0 period level first} {
+    variable phase_lines
+    variable edge_window
+    set waves [read_transient $path [llength $phase_lines]]
+    set result [check_phase_states $waves $e0 $period $level $first]
+    set last [dict get $result last]
+    set from [expr {$e0 + ($first + 0.5) * $period}]
+    set to [expr {$e0 + ($last + 0.5) * $period}]
+
+    set errors 0
+    set messages {}
+    set edges 0
+    set clk_to_sample ""
+    foreach line $phase_lines wave $waves {
+        # scheduled edges: +1 or -1 at tick n
+        set scheduled {}
+        set previous [dict get [sequencer_expected $first] $line]
+        for {set n [expr {$first + 1}]} {$n <= $last} {incr n} {
+            set now [dict get [sequencer_expected $n] $line]
+            if {$now != $previous} {
+                lappend scheduled $n [expr {$now ? 1 : -1}]
+            }
+            set previous $now
+        }
+
+        # edges seen between the first and last checked tick centres
+        set seen {}
+        foreach direction {1 -1} {
+            foreach t [crossings {*}$wave $level $direction] {
+                if {$t > $from && $t < $to} {
+                    lappend seen [list $t $direction]
+                }
+            }
+        }
+        set seen [lsort -real -index 0 $seen]
+        incr edges [llength $seen]
+
+        if {[llength $seen] != [llength $scheduled] / 2} {
+            incr errors
+            lappend messages "$line: [llength $seen] edges, expected [expr {[llength $scheduled] / 2}]"
+            continue
+        }
+        foreach {n direction} $scheduled edge $seen {
+            lassign $edge t actual
+            set delay [expr {$t - ($e0 + $n * $period)}]
+            if {$actual != $direction || $delay < 0.0 || $delay > $edge_window} {
+                incr errors
+                lappend messages [format "%s: edge at %.4f us, %.2f ns from its CLK edge at tick %d" \
+                    $line [expr {$t * 1e6}] [expr {$delay * 1e9}] $n]
+            }
+            if {$line eq "TI1" && $n == 14 && $direction == -1} {
+                set clk_to_sample $delay
+            }
         }
     }
-    if {$sampling < 14.0 || $sampling > 14.0 + 1e-9 / $period} {
+    if {$clk_to_sample eq ""} {
         incr errors
-        lappend messages "TI1 does not fall within 1 ns after E0 + 14 ticks"
+        lappend messages "no TI1 falling edge at tick 14"
     }
-
-    return [dict create errors $errors ticks [llength $ticks] sampling $sampling \
-                e0 $e0 period $period signs $signs messages $messages]
+    dict incr result errors $errors
+    dict set result messages [concat [dict get $result messages] $messages]
+    dict set result edges $edges
+    dict set result clk_to_sample $clk_to_sample
+    return $result
 }
 
 # Entry scripts

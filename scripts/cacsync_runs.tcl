@@ -80,19 +80,93 @@ proc cacsync::set_parameter {text name value} {
 }
 
 # A run is void if ngspice stopped early, failed a measurement or lost its sequencer.
+# Returns the count of the Icarus shim's time-reversal lines, which alone do not void it.
 proc cacsync::check_log {path} {
     set text [read_text $path]
-
-    # The Icarus shim reports "time reversal" when ngspice rejects a step that ended on a CLK
-    # edge. The shim keeps its state, and a run with three of these gave the same I and Q to
-    # five digits as one without, so the line alone does not void a run.
-    regsub -all -line {^Error: time reversal \([^)]*\) in Icarus Shim VPI!$} $text {} text
+    set reversal {^Error: time reversal \([^)]*\) in Icarus Shim VPI!$}
+    set reversals [regsub -all -line $reversal $text {} text]
     foreach pattern {
-        {Timestep too small} {simulation\(s\) aborted} {^\s*Error\M} {Unable to open}
+        {Timestep too small} {simulation\(s\) aborted} {^[ \t]*Error\M} {Unable to open}
         {=\s+failed} {insertnumber: fails}
     } {
-        if {[regexp -line -nocase -- $pattern $text line]} {
-            fail "$path: [string trim $line]"
+        if {[regexp -line -nocase -indices -- $pattern $text where]} {
+            set from [expr {[string last \n $text [lindex $where 0]] + 1}]
+            set to [string first \n $text [lindex $where 0]]
+            if {$to < 0} {
+                set to [string length $text]
+            }
+            fail "$path: [string trim [string range $text $from $to-1]]"
         }
     }
+    return $reversals
+}
+
+# Switch sequence of a whole-detector run
+
+namespace eval cacsync {
+    # reset ticks checked before E0
+    variable reset_ticks 4
+}
+
+# Driver outputs of the cacsync top level, in phase_lines order.
+proc cacsync::switch_nodes {} {
+    variable phase_lines
+    lmap line $phase_lines {string cat "v(xdut." [string tolower $line] ")"}
+}
+
+# Adds the switch-sequence probes to the one control section of TEXT: the driver outputs are
+# saved and written to sequence.dat, and the CLK timing (te0, tclk) and VDD are printed.
+proc cacsync::add_sequence_probes {text} {
+    set lines [split $text \n]
+    set controls [lsearch -all -regexp $lines {^\s*\.control\s*$}]
+    set ends [lsearch -all -regexp $lines {^\s*\.endc\s*$}]
+    if {[llength $controls] != 1 || [llength $ends] != 1 || [lindex $ends 0] < [lindex $controls 0]} {
+        fail "the deck needs exactly one .control section"
+    }
+    set nodes [join [switch_nodes] " "]
+    set control [lindex $controls 0]
+    set end [lindex $ends 0]
+    set before [lrange $lines 0 $control-1]
+    set body [lrange $lines $control+1 $end-1]
+    set after [lrange $lines $end+1 end]
+    return [join [concat $before \
+        [list ".csparam sequence_e0=\{te0\} sequence_tclk=\{tclk\} sequence_level=\{vdd/2\}" \
+              .control "save $nodes"] \
+        $body \
+        [list "wrdata sequence.dat $nodes" "print sequence_e0 sequence_tclk sequence_level" .endc] \
+        $after] \n]
+}
+
+# The one value of NAME that the deck printed ("NAME = VALUE") in the log TEXT.
+proc cacsync::printed_value {text name path} {
+    set values [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+    if {[llength $values] != 2} {
+        fail "$path: [expr {[llength $values] / 2}] lines give $name, expected 1"
+    }
+    return [number "$path: $name" [lindex $values 1]]
+}
+
+# Judges the run in DIRECTORY: its log, then the switch sequence that reached the circuit.
+# Returns the figures reversal_lines and clk_to_sample_ns.
+proc cacsync::judge_run {directory} {
+    variable reset_ticks
+    set log [file join $directory run.log]
+    set reversals [check_log $log]
+    set text [read_text $log]
+    set e0 [printed_value $text sequence_e0 $log]
+    set period [printed_value $text sequence_tclk $log]
+    set level [printed_value $text sequence_level $log]
+    if {$period <= 0.0 || $level <= 0.0} {
+        fail "$log: sequence timing is not positive"
+    }
+
+    set result [switch_sequence_check [file join $directory sequence.dat] $e0 $period $level \
+                    [expr {-$reset_ticks}]]
+    set errors [dict get $result errors]
+    if {$errors > 0} {
+        set shown [join [lrange [dict get $result messages] 0 9] "\n  "]
+        fail "$directory: $errors errors in the switch sequence, $reversals time-reversal lines:\n  $shown"
+    }
+    return [list reversal_lines $reversals \
+                 clk_to_sample_ns [expr {1e9 * [dict get $result clk_to_sample]}]]
 }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# linearity.tcl DIR T_START PERIODS: gain compression at full scale against 0.2 Vpp
+# linearity.tcl DIR T_START PERIODS: gain compression at full scale against 0.2 Vpp, and offset
 
 source [file join [file dirname [info script]] cacsync_measure.tcl]
 
@@ -14,5 +14,8 @@ cacsync::main linearity.tcl {
             [file join $directory ${level}_p detect.dat] [file join $directory ${level}_n detect.dat] \
             $start $periods]
     }
-    list compression_pct [cacsync::compression_pct $amplitude(fs) $amplitude(lo)]
+    set offset [cacsync::inverted_pair_offset \
+        [file join $directory lo_p detect.dat] [file join $directory lo_n detect.dat] $start $periods]
+    list compression_pct [cacsync::compression_pct $amplitude(fs) $amplitude(lo)] \
+        offset_mv [expr {1e3 * $offset}]
 }

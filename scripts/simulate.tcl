@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# simulate.tcl DECK RUN [NAME=VALUE ...]: one ngspice run of DECK in $SIGNOFF_DIR/RUN
+# simulate.tcl DECK RUN [NAME=VALUE ...]: one whole-detector run of DECK in $SIGNOFF_DIR/RUN
 
 source [file join [file dirname [info script]] cacsync_runs.tcl]
 
@@ -34,6 +34,8 @@ cacsync::main simulate.tcl {
     set body [string map [list \$ROOT/build/rtl/cacsync_seq.vvp ./cacsync_seq.vvp \
                               \$ROOT $cacsync::root] $body]
 
+    set body [cacsync::add_sequence_probes $body]
+
     set channel [open [file join $directory run.sp] w]
     puts $channel "* $run: [file tail $deck] $arguments"
     puts $channel $header
@@ -42,10 +44,8 @@ cacsync::main simulate.tcl {
     puts $channel ".end"
     close $channel
 
-    set log [file join $directory run.log]
     if {[catch {exec sh -c "cd '$directory' && ngspice -b run.sp > run.log 2>&1"} message]} {
         cacsync::fail "ngspice failed in $directory: $message"
     }
-    cacsync::check_log $log
-    list
+    cacsync::judge_run $directory
 }

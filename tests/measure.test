@@ -222,9 +222,24 @@ test linearity-1 {full scale 2% short of ten times the low level} -setup {
     write_pair $directory fs_ 0.98 0.5
     write_pair $directory lo_ 0.1 0.5
     lassign [run_script linearity.tcl $directory 20e-6 4] code output
-    list $code [near [dict get [figures $output] compression_pct] 2.0 1e-4]
+    list $code [near [dict get [figures $output] compression_pct] 2.0 1e-4] \
+        [near [dict get [figures $output] offset_mv] [expr {1e3 * hypot(0.3, -0.2)}] 1e-3]
 } -cleanup {
     removeDirectory linearity
+} -result {0 1 1}
+
+test linearity-3 {offset of the low-level pair, not of the full-scale one} -setup {
+    set directory [makeDirectory linearity_offset]
+} -body {
+    write_pair $directory fs_ 1.0 0.5
+    set i [expr {0.1 * cos(0.5)}]
+    set q [expr {0.1 * sin(0.5)}]
+    write_iq [run_file $directory lo_p] [expr {-0.01 + $i}] [expr {0.02 + $q}]
+    write_iq [run_file $directory lo_n] [expr {-0.01 - $i}] [expr {0.02 - $q}]
+    lassign [run_script linearity.tcl $directory 20e-6 4] code output
+    list $code [near [dict get [figures $output] offset_mv] [expr {1e3 * hypot(0.01, 0.02)}] 1e-3]
+} -cleanup {
+    removeDirectory linearity_offset
 } -result {0 1}
 
 test linearity-2 {expansion reads as a positive percentage too} -setup {

@@ -75,7 +75,7 @@ test parameter-6 {a value with a space fails} -body {
 
 test log-1 {a clean log with warnings passes} -body {
     cacsync::check_log [file join $decks good.log]
-} -result {}
+} -result 0
 
 test log-2 {an aborted transient fails} -body {
     failure {cacsync::check_log [file join $decks aborted.log]}
@@ -93,9 +93,9 @@ test log-5 {a missing log fails} -body {
     failure {cacsync::check_log [file join $decks none.log]}
 } -match glob -result {no such file*}
 
-test log-6 {time reversal lines of the Icarus shim alone pass} -body {
+test log-6 {time reversal lines of the Icarus shim alone pass, and are counted} -body {
     cacsync::check_log [file join $decks reversal.log]
-} -result {}
+} -result 2
 
 test log-7 {time reversal does not hide a real failure after it} -body {
     failure {cacsync::check_log [file join $decks reversal_abort.log]}
