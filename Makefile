@@ -15,7 +15,10 @@ VVP := build/rtl/cacsync_seq.vvp
 
 BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 
+CONFIGS := signoff/cacsync.toml signoff/mixer_core.toml
+
 .PHONY: all netlists rtl bench-inputs detect test tcltest seq-check signoff clean
+.PHONY: crossings mismatch input-range
 
 all: netlists rtl bench-inputs
 
@@ -63,12 +66,27 @@ tcltest:
 	tclsh tests/all.tcl
 
 signoff: all
-	signoff run signoff/cacsync.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the pending list is printed whatever signoff says
+# every configuration runs whole, and the pending list is printed whatever signoff says
 test: all tcltest seq-check
-	@status=0; signoff run signoff/cacsync.toml || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Outside CI: each block's shortest bench at the crossings of the ranges, the whole detector
+# under mismatch, and with the source common mode 0.25 V off VCM. The design notes keep the
+# results, failures too.
+crossings: all
+	@status=0; signoff sim benches/crossings.toml ota_settle ota_loop clkdrv mixer --out build/crossings \
+	    > build/crossings.txt 2>&1 || status=$$?; cat build/crossings.txt; exit $$status
+
+mismatch: all
+	@status=0; signoff sim benches/characterisation.toml detect linearity --corner tt --out build/mismatch \
+	    > build/mismatch.txt 2>&1 || status=$$?; cat build/mismatch.txt; exit $$status
+
+input-range: all
+	@status=0; signoff sim benches/characterisation.toml input_high input_low --corner tt,ss --out build/input-range \
+	    > build/input-range.txt 2>&1 || status=$$?; cat build/input-range.txt; exit $$status
 
 clean:
 	rm -rf build
