@@ -1,6 +1,6 @@
 # cacsync build and checks
 
-CELLS := mixer_core ota integrator bias clkdrv
+CELLS := mixer_core ota integrator bias clkdrv clkdrv_c2 clkdrv_single clkdrv_single_c2
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc

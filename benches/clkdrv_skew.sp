@@ -27,12 +27,12 @@ Rb1 seq ph_b1 1k
 Rb2 seq ph_b2 1k
 
 * drivers
-Xti1 ph_ti1 ti1 ti1b dvdd vdd 0 clkdrv
-Xti2 ph_ti2 ti2 ti2b dvdd vdd 0 clkdrv
+Xti1 ph_ti1 ti1 dvdd vdd 0 clkdrv_single
+Xti2 ph_ti2 ti2 dvdd vdd 0 clkdrv_single_c2
 Xsi1p ph_si1p si1p si1pb dvdd vdd 0 clkdrv
-Xsi2p ph_si2p si2p si2pb dvdd vdd 0 clkdrv
+Xsi2p ph_si2p si2p si2pb dvdd vdd 0 clkdrv_c2
 Xb1 ph_b1 b1 b1b dvdd vdd 0 clkdrv
-Xb2 ph_b2 b2 b2b dvdd vdd 0 clkdrv
+Xb2 ph_b2 b2 b2b dvdd vdd 0 clkdrv_c2
 
 * loads as at the top level: the T and S lines reach one channel, the B lines both
 XWti1 ti1 0 cparasitic c=25f

@@ -8,8 +8,8 @@
 xbias IREF VBP VBPC VBNC VBN VCM VCMI VDD VSS bias
 
 xclk PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 PH13 PH14 PH15 PH16 PH17 PH18 PH19 PH20
-+ SI1P SI1PB SI1N SI1NB TI1 TI1B DI1 DI1B SI2P SI2PB SI2N SI2NB TI2 TI2B DI2 DI2B
-+ SQ1P SQ1PB SQ1N SQ1NB TQ1 TQ1B DQ1 DQ1B SQ2P SQ2PB SQ2N SQ2NB TQ2 TQ2B DQ2 DQ2B
++ SI1P SI1PB SI1N SI1NB TI1 DI1 SI2P SI2PB SI2N SI2NB TI2 DI2
++ SQ1P SQ1PB SQ1N SQ1NB TQ1 DQ1 SQ2P SQ2PB SQ2N SQ2NB TQ2 DQ2
 + B1 B1B B2 B2B DCI DCIB DCR DCRB RST RSTB DVDD VDD VSS cacsync_clocks
 
 xchi INP INN VCM VCMI OUTIP OUTIN VBP VBPC VBNC VBN
