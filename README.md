@@ -17,7 +17,7 @@ SystemVerilog sequencer makes every switch phase from a 12.8 MHz clock.
            +-| mixer_core                  -> SUM -> ota + integrator |-- OUTQP/OUTQN
              +----------------------------------------------------+
  IREF -> bias (cascode biases, VCM, VCMI) -> both channels
- CLK, RST_N -> cacsync_seq (RTL, DVDD) -> clkdrv x 21 (1.2 V to 3.3 V) -> switch phases
+ CLK, RST_N -> cacsync_seq (RTL, DVDD) -> clock drivers x 21 (1.2 V to 3.3 V) -> switch phases
 ```
 
 For an input A·cos(2π·100 kHz·(t − t0) + θ), with t0 the slot-0 sampling instant and A the
@@ -88,7 +88,7 @@ the pending list.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: mixer_core, ota, integrator, bias, clkdrv |
+| `xschem/` | leaf cells: mixer_core, ota, integrator, bias, and the clock drivers clkdrv, clkdrv_c2, clkdrv_single and clkdrv_single_c2 |
 | `spice/` | levels above the leaves: cacsync_channel, cacsync_clocks, cacsync |
 | `rtl/` | sequencer and its d_cosim top |
 | `benches/` | ngspice testbenches |
