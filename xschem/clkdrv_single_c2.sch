@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 580 -400 0 0 {name=l28 lab=LATCH}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l30 lab=VDD}
 T {MOS cap to VDD, LATCH rises with VDD at power-up} 540 -355 0 0 0.2 0.2 {}
-T {driver, 12/17 of clkdrv's from P3 on for the C2 switches} 1000 -560 0 0 0.2 0.2 {}
+T {driver, P3 and the stages after it at 12/17 of clkdrv's} 1000 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=P3 l=0.45u w=1.06u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l32 lab=LATCHB}
