@@ -15,9 +15,9 @@ VVP := build/rtl/cacsync_seq.vvp
 
 BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 
-.PHONY: all netlists rtl bench-inputs detect test tcltest seq-check signoff clean
+.PHONY: all netlists rtl bench-inputs layout layout-png detect test tcltest seq-check signoff clean
 
-all: netlists rtl bench-inputs
+all: netlists rtl bench-inputs layout
 
 netlists: $(NETLISTS)
 
@@ -40,8 +40,24 @@ build/bench/clock_detect.txt: scripts/clock_source.tcl | build/bench
 build/bench/clock_startup.txt: scripts/clock_source.tcl | build/bench
 	tclsh $< $@ 400 1420
 
-build/xschem build/rtl build/bench $(XSCHEM_HOME)/.xschem:
+build/xschem build/rtl build/bench build/layout $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
+
+# mixer_core drawn in Magic; the script writes the GDS into build/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: layout/mixer_core.tcl | build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ && ! grep -Eiq 'error|failure|failed' build/layout/magic.log || \
+	    { rm -f $@; echo "Magic failed on $< (see build/layout/magic.log)"; exit 1; }
+	@grep -m1 'mixer_core size' build/layout/magic.log
+
+layout-png: build/layout/mixer_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/mixer_core_layout.png
 
 # one detect run at the typical corner
 detect: all

@@ -79,14 +79,6 @@ C {sg13g2_pr/cap_cmim.sym} 400 50 0 0 {name=C1P[16:0] model=cap_cmim w=6.0e-6 l=
 C {devices/lab_pin.sym} 400 20 0 1 {name=l57 lab=TOP1P}
 C {devices/lab_pin.sym} 400 80 0 1 {name=l58 lab=BOTTOM1P}
 T {PLUS (top) on VCMI and SUM, MINUS (bottom) driven so its substrate load stays off the summing node} 340 95 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 50 0 0 {name=CW1PT model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 600 20 0 1 {name=l59 lab=TOP1P}
-C {devices/lab_pin.sym} 600 80 0 1 {name=l60 lab=VSS}
-T {top-plate strap and switch drains} 540 95 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 50 0 0 {name=CW1PB model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 800 20 0 1 {name=l61 lab=BOTTOM1P}
-C {devices/lab_pin.sym} 800 80 0 1 {name=l62 lab=VSS}
-T {bottom plates over substrate and strap to the switches} 740 95 0 0 0.2 0.2 {}
 T {bank C1, N side, 17 units} 1340 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -600 0 0 {name=MSN1NS l=0.45u w=0.6u ng=1 m=17 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -630 0 1 {name=l63 lab=INN}
@@ -131,12 +123,6 @@ C {devices/lab_pin.sym} 1620 -120 0 1 {name=l94 lab=VCM}
 C {sg13g2_pr/cap_cmim.sym} 1400 50 0 0 {name=C1N[16:0] model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 20 0 1 {name=l95 lab=TOP1N}
 C {devices/lab_pin.sym} 1400 80 0 1 {name=l96 lab=BOTTOM1N}
-C {sg13g2_pr/cap_cpara.sym} 1600 50 0 0 {name=CW1NT model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 20 0 1 {name=l97 lab=TOP1N}
-C {devices/lab_pin.sym} 1600 80 0 1 {name=l98 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 50 0 0 {name=CW1NB model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 20 0 1 {name=l99 lab=BOTTOM1N}
-C {devices/lab_pin.sym} 1800 80 0 1 {name=l100 lab=VSS}
 T {bank C2, P side, 12 units} 2340 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -600 0 0 {name=MSN2PS l=0.45u w=0.6u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -630 0 1 {name=l101 lab=INP}
@@ -181,12 +167,6 @@ C {devices/lab_pin.sym} 2620 -120 0 1 {name=l132 lab=VCM}
 C {sg13g2_pr/cap_cmim.sym} 2400 50 0 0 {name=C2P[11:0] model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 20 0 1 {name=l133 lab=TOP2P}
 C {devices/lab_pin.sym} 2400 80 0 1 {name=l134 lab=BOTTOM2P}
-C {sg13g2_pr/cap_cpara.sym} 2600 50 0 0 {name=CW2PT model=cparasitic C=7f spiceprefix=X}
-C {devices/lab_pin.sym} 2600 20 0 1 {name=l135 lab=TOP2P}
-C {devices/lab_pin.sym} 2600 80 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2800 50 0 0 {name=CW2PB model=cparasitic C=14f spiceprefix=X}
-C {devices/lab_pin.sym} 2800 20 0 1 {name=l137 lab=BOTTOM2P}
-C {devices/lab_pin.sym} 2800 80 0 1 {name=l138 lab=VSS}
 T {bank C2, N side, 12 units} 3340 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -600 0 0 {name=MSN2NS l=0.45u w=0.6u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3420 -630 0 1 {name=l139 lab=INN}
@@ -231,17 +211,4 @@ C {devices/lab_pin.sym} 3620 -120 0 1 {name=l170 lab=VCM}
 C {sg13g2_pr/cap_cmim.sym} 3400 50 0 0 {name=C2N[11:0] model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3400 20 0 1 {name=l171 lab=TOP2N}
 C {devices/lab_pin.sym} 3400 80 0 1 {name=l172 lab=BOTTOM2N}
-C {sg13g2_pr/cap_cpara.sym} 3600 50 0 0 {name=CW2NT model=cparasitic C=7f spiceprefix=X}
-C {devices/lab_pin.sym} 3600 20 0 1 {name=l173 lab=TOP2N}
-C {devices/lab_pin.sym} 3600 80 0 1 {name=l174 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3800 50 0 0 {name=CW2NB model=cparasitic C=14f spiceprefix=X}
-C {devices/lab_pin.sym} 3800 20 0 1 {name=l175 lab=BOTTOM2N}
-C {devices/lab_pin.sym} 3800 80 0 1 {name=l176 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=CWSUMP model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 400 270 0 1 {name=l177 lab=SUMP}
-C {devices/lab_pin.sym} 400 330 0 1 {name=l178 lab=VSS}
-T {route to the integrator and OTA} 340 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CWSUMN model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 600 270 0 1 {name=l179 lab=SUMN}
-C {devices/lab_pin.sym} 600 330 0 1 {name=l180 lab=VSS}
 T {bank C2 takes m=12 of the C1 unit switches, same RC as C1} 400 420 0 0 0.2 0.2 {}

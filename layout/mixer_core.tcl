@@ -1,0 +1,386 @@
+# mixer_core layout: common-centroid cap_cmim array with its switches (Magic, batch)
+
+set outdir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $outdir
+cd $outdir
+
+# start from an empty cell, never from a .mag left by an earlier run
+file delete -force mixer_core.mag mixer_core.gds
+drc off
+snap internal
+load mixer_core -silent
+select top cell
+units microns
+
+# drawing helpers, all in microns on the 5 nm grid
+proc grid {v} {format %.3f [expr {round($v / 0.005) * 0.005}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via stack between metal levels (6 is TopMetal1, 7 TopMetal2)
+set viaSize {0 0.3 0.3 0.3 0.3 0.7 2.0}
+proc stack {x y from to} {
+    global viaSize
+    set low [expr {min($from, $to)}]
+    set high [expr {max($from, $to)}]
+    for {set level $low} {$level <= $high} {incr level} {
+        set pad 0.4
+        if {$level == 5 && $high > 5} {set pad 0.9}
+        if {$level >= 6} {set pad 2.0}
+        square m$level $x $y $pad
+        if {$level < $high} {square via$level $x $y [lindex $viaSize $level]}
+    }
+}
+
+# horizontal and vertical wires of a given width
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# bus bookkeeping: every bus is a vertical Metal4 line spanning its taps
+proc bus_tap {net y} {
+    global busSpan
+    lappend busSpan($net) $y
+}
+
+# ---------------------------------------------------------------------------
+# capacitor array
+
+# Rows from bottom to top. A and B are bank C1 (P, N), a and b bank C2 (P, N),
+# d a dummy. Each row holds at most two banks, one track each above and below.
+set arrayMap {
+    dBbddBbB
+    AaAaAaAa
+    AAbAbAbA
+    BBBaBaBa
+    bBBBbBbB
+    AaAaAaAA
+    bBbBbBbB
+    aAaddAdA
+}
+array set bankNet {A 1P B 1N a 2P b 2N}
+
+set pitchX 7.8
+set pitchY 9.2
+set rows [llength $arrayMap]
+set cols [string length [lindex $arrayMap 0]]
+
+# unit geometry around its centre: 6 x 6 MIM, Metal5 plate with a tab below
+# for the bottom-plate via, which keeps 0.81 um from the MIM (MIM.i)
+set plateW 3.6
+set plateTop 3.6
+set plateBottom -5.2
+set topTrack {-2.0 2.0}
+set bottomTrack {-4.1 -4.75}
+
+proc unit_centre {row col} {
+    global pitchX pitchY
+    list [expr {$col * $pitchX}] [expr {$row * $pitchY}]
+}
+
+proc draw_unit {x y} {
+    global plateW plateTop plateBottom
+    rect m5 [expr {$x - $plateW}] [expr {$y + $plateBottom}] [expr {$x + $plateW}] [expr {$y + $plateTop}]
+    square mimcap $x $y 6.0
+    square mimcc $x $y 5.6
+    square m6 $x $y 5.6
+}
+
+# label grid with the dummy ring around it
+proc cell_kind {row col} {
+    global arrayMap rows cols
+    if {$row < 0 || $col < 0 || $row >= $rows || $col >= $cols} {return d}
+    string index [lindex $arrayMap $row] $col
+}
+
+for {set row -1} {$row <= $rows} {incr row} {
+    for {set col -1} {$col <= $cols} {incr col} {
+        lassign [unit_centre $row $col] x y
+        draw_unit $x $y
+    }
+}
+
+# dummies: plates joined in Metal5, tops in TopMetal1
+for {set row -1} {$row <= $rows} {incr row} {
+    for {set col -1} {$col <= $cols} {incr col} {
+        if {[cell_kind $row $col] ne "d"} continue
+        lassign [unit_centre $row $col] x y
+        if {[cell_kind $row [expr {$col + 1}]] eq "d" && $col < $cols} {
+            rect m5 [expr {$x + $plateW}] [expr {$y + $plateBottom}] [expr {$x + $pitchX - $plateW}] [expr {$y + $plateTop}]
+            rect m6 [expr {$x + 2.8}] [expr {$y - 1.0}] [expr {$x + $pitchX - 2.8}] [expr {$y + 1.0}]
+        }
+        if {[cell_kind [expr {$row + 1}] $col] eq "d" && $row < $rows} {
+            rect m5 [expr {$x - $plateW}] [expr {$y + $plateTop}] [expr {$x + $plateW}] [expr {$y + $pitchY + $plateBottom}]
+            rect m6 [expr {$x - 1.0}] [expr {$y + 2.8}] [expr {$x + 1.0}] [expr {$y + $pitchY - 2.8}]
+        }
+    }
+}
+
+# dummy top plates shorted to their bottom plates outside the ring, away from any MIM contact
+lassign [unit_centre -1 -1] ringX ringY
+rect m5 [expr {$ringX - 6.6}] [expr {$ringY - 1.0}] [expr {$ringX - $plateW}] [expr {$ringY + 1.0}]
+rect m6 [expr {$ringX - 6.6}] [expr {$ringY - 1.0}] [expr {$ringX - 2.8}] [expr {$ringY + 1.0}]
+square via5 [expr {$ringX - 5.9}] $ringY 0.7
+
+set ringWest [expr {$ringX - $plateW}]
+lassign [unit_centre -1 $cols] ringEastX
+set ringEast [expr {$ringEastX + $plateW}]
+
+# per row: the two banks present, their top tracks (TopMetal2) and bottom tracks (Metal3)
+set rightBusX0 [expr {$ringEast + 4.0}]
+set leftTransX [expr {$ringWest - 1.2}]
+set topRuns {}
+set bottomRuns {}
+for {set row 0} {$row < $rows} {incr row} {
+    set line [lindex $arrayMap $row]
+    set banks {}
+    foreach kind [split $line ""] {
+        if {$kind ne "d" && [lsearch $banks $kind] < 0} {lappend banks $kind}
+    }
+    set slot 0
+    foreach kind $banks {
+        set first [string first $kind $line]
+        set last [string last $kind $line]
+        lassign [unit_centre $row $first] xFirst y
+        lassign [unit_centre $row $last] xLast
+        set yTop [expr {$y + [lindex $topTrack $slot]}]
+        set yBottom [expr {$y + [lindex $bottomTrack $slot]}]
+        for {set col 0} {$col < $cols} {incr col} {
+            if {[string index $line $col] ne $kind} continue
+            lassign [unit_centre $row $col] x
+            square via6 $x $yTop 2.0
+            stack $x $yBottom 3 5
+        }
+        lappend topRuns [list $bankNet($kind) [expr {$xFirst - 1.0}] $yTop]
+        lappend bottomRuns [list $bankNet($kind) [expr {$xLast + 0.2}] $yBottom]
+        incr slot
+    }
+}
+
+# ---------------------------------------------------------------------------
+# switches
+
+# One multi-finger device: gates joined by the generator's Metal1 strap,
+# drains strapped in Metal2 above, sources in Metal2 below, and a thick-oxide
+# tap on the far side. Every terminal leaves towards the bus channel (dir +1
+# east, -1 west) as a Metal2 line; the tap leaves as a Metal3 line.
+set pitchFinger 0.83
+proc device {name type w nf xChannel yBase dir} {
+    global pitchFinger
+    set params [list w $w l 0.45 nf $nf m 1 conn_gates 1 topc 1 botc 0 \
+        viasrc 100 viadrn 100 viagate 0 guard 0]
+    box values 0um ${yBase}um 0um ${yBase}um
+    magic::gencell sg13g2::sg13_$type $name {*}$params
+
+    # move the device so that its gate via sits 0.8 um short of the channel edge
+    findlabel $name/D0
+    lassign [box values] x0 yc
+    set xLast [expr {$x0 + $nf * $pitchFinger}]
+    if {$dir > 0} {
+        set shift [expr {$xChannel - 1.2 - $xLast}]
+    } else {
+        set shift [expr {$xChannel + 1.2 - $x0}]
+    }
+    select cell $name
+    if {$shift >= 0} {move e [grid $shift]um} else {move w [grid [expr {-$shift}]]um}
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    findlabel $name/D0
+    lassign [box values] x0 yc
+    findlabel $name/G
+    lassign [box values] xg yg
+    set xLast [expr {$x0 + $nf * $pitchFinger}]
+    select clear
+
+    set yDrain [expr {$yg + 0.6}]
+    set ySource [expr {$yc - $w / 2.0 - 0.55}]
+
+    # drain and source straps
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitchFinger}]
+        if {$w < 0.5} {
+            # the generator's Metal1 on a narrow contact is below the minimum area (M1.d)
+            rect m1 [expr {$x - 0.15}] [expr {$yc - 0.3}] [expr {$x + 0.15}] [expr {$yc + 0.1}]
+        }
+        if {$k % 2 == 0} {
+            vwire m2 $x $yc [expr {$yDrain + 0.15}] 0.26
+        } else {
+            vwire m2 $x [expr {$ySource - 0.15}] $yc 0.26
+        }
+    }
+    hwire m2 [expr {$x0 - 0.13}] [expr {$xLast + 0.13}] $yDrain 0.3
+    hwire m2 [expr {$x0 - 0.13}] [expr {$xLast + 0.13}] $ySource 0.3
+
+    # gate: the Metal1 strap runs on to a via beyond the end contact
+    if {$dir > 0} {
+        set xGate [expr {$xLast + 0.8}]
+        set xTap [expr {$x0 - 1.1}]
+        set xEdge [expr {$xLast + 0.13}]
+    } else {
+        set xGate [expr {$x0 - 0.8}]
+        set xTap [expr {$xLast + 1.1}]
+        set xEdge [expr {$x0 - 0.13}]
+    }
+    hwire m1 $xg $xGate $yg 0.16
+    stack $xGate $yg 1 2
+
+    # tap beside the end finger
+    set tapH [expr {max($w, 0.5)}]
+    if {$type eq "hv_nmos"} {
+        rect hvptap [expr {$xTap - 0.25}] [expr {$yc - $tapH / 2 - 0.07}] [expr {$xTap + 0.25}] [expr {$yc + $tapH / 2 + 0.07}]
+        rect hvptapc [expr {$xTap - 0.18}] [expr {$yc - $tapH / 2}] [expr {$xTap + 0.18}] [expr {$yc + $tapH / 2}]
+    } else {
+        rect hvntap [expr {$xTap - 0.25}] [expr {$yc - $tapH / 2 - 0.07}] [expr {$xTap + 0.25}] [expr {$yc + $tapH / 2 + 0.07}]
+        rect hvntapc [expr {$xTap - 0.18}] [expr {$yc - $tapH / 2}] [expr {$xTap + 0.18}] [expr {$yc + $tapH / 2}]
+        set wellBottom [expr {min($by1, $yc - $tapH / 2 - 0.8)}]
+        set wellTop [expr {max($by2, $yc + $tapH / 2 + 0.8)}]
+        if {$dir > 0} {
+            rect nwell [expr {$xTap - 0.9}] $wellBottom [expr {$bx1 + 0.5}] $wellTop
+        } else {
+            rect nwell [expr {$bx2 - 0.5}] $wellBottom [expr {$xTap + 0.9}] $wellTop
+        }
+    }
+    stack $xTap $yc 1 3
+
+    set top [expr {max($by2, $yDrain + 0.15)}]
+    return [list $top $yDrain $yg $ySource $yc $xEdge $xGate $xTap]
+}
+
+# Connect one terminal line from the device edge to its bus.
+proc to_bus {net xFrom y layer} {
+    global busX
+    set xBus $busX($net)
+    hwire $layer $xFrom $xBus $y 0.3
+    stack $xBus $y [string index $layer 1] 4
+    bus_tap $net $y
+}
+
+# bus channels: left (bottom plates, inputs, phases) and right (top plates, summing)
+set leftBuses {BOTTOM2N BOTTOM2P BOTTOM1N BOTTOM1P VCM INN INP B2B B2 SN2B SN2 SP2B SP2 B1B B1 SN1B SN1 SP1B SP1 VSS VDD}
+set rightBuses {TOP1P TOP2P SUMP VCMI T1 D1 T2 D2 SUMN TOP2N TOP1N VSSR}
+set busPitch 0.9
+set x [expr {$leftTransX - 1.6}]
+foreach net $leftBuses {
+    set busX($net) $x
+    set x [expr {$x - $busPitch}]
+}
+set leftChannelEdge [expr {$x + $busPitch - 1.0}]
+set x $rightBusX0
+foreach net $rightBuses {
+    set busX($net) $x
+    set x [expr {$x + $busPitch}]
+}
+set rightChannelEdge [expr {$x - $busPitch + 1.0}]
+
+# left column, bottom to top: per bank and side the input gates and the bottom-plate switches
+set leftDevices {}
+foreach bank {1 2} nf {17 12} {
+    foreach side {P N} same {INP INN} other {INN INP} {
+        set bottom BOTTOM$bank$side
+        lappend leftDevices \
+            [list MSN$bank${side}S hv_nmos 0.6 $nf $same SP$bank $bottom VSS] \
+            [list MSP$bank${side}S hv_pmos 1.5 $nf $bottom SP${bank}B $same VDD] \
+            [list MSN$bank${side}C hv_nmos 0.6 $nf $other SN$bank $bottom VSS] \
+            [list MSP$bank${side}C hv_pmos 1.5 $nf $bottom SN${bank}B $other VDD] \
+            [list MBN$bank$side hv_nmos 0.4 $nf $bottom B$bank VCM VSS] \
+            [list MBP$bank$side hv_pmos 1.0 $nf VCM B${bank}B $bottom VDD]
+    }
+}
+
+# right column: top-plate and dump switches, P and N mirrored about the middle
+set rightDevices {}
+foreach {bank side sum} {1 P SUMP 2 P SUMP 2 N SUMN 1 N SUMN} {
+    set nf [expr {$bank == 1 ? 17 : 12}]
+    set top TOP$bank$side
+    lappend rightDevices \
+        [list MT$bank$side hv_nmos 0.4 $nf $top T$bank VCMI VSSR] \
+        [list MD$bank$side hv_nmos 0.4 $nf $top D$bank $sum VSSR]
+}
+
+proc place_column {devices xChannel yStart dir} {
+    set y $yStart
+    foreach dev $devices {
+        lassign $dev name type w nf drain gate source bulk
+        lassign [device $name $type $w $nf $xChannel [expr {$y + 1.0}] $dir] \
+            top yDrain yGate ySource yTap xEdge xGate xTap
+        to_bus $drain $xEdge $yDrain m2
+        to_bus $gate $xGate $yGate m2
+        to_bus $source $xEdge $ySource m2
+        to_bus $bulk $xTap $yTap m3
+        set y [expr {$top + 1.0}]
+    }
+    return $y
+}
+
+set arrayBottom [expr {-$pitchY + $plateBottom}]
+set arrayTop [expr {$rows * $pitchY + $plateTop}]
+set leftHeight [expr {[llength $leftDevices] * 5.0}]
+set leftTop [place_column $leftDevices $leftChannelEdge [expr {($arrayBottom + $arrayTop - $leftHeight) / 2.0}] 1]
+set rightHeight [expr {[llength $rightDevices] * 4.0}]
+place_column $rightDevices $rightChannelEdge [expr {($arrayBottom + $arrayTop - $rightHeight) / 2.0}] -1
+
+# array tracks to their buses
+foreach run $topRuns {
+    lassign $run bank xStart y
+    set net TOP$bank
+    hwire m7 $xStart [expr {$busX($net) + 1.0}] $y 2.0
+    stack $busX($net) $y 7 4
+    bus_tap $net $y
+}
+foreach run $bottomRuns {
+    lassign $run bank xStart y
+    set net BOTTOM$bank
+    hwire m3 $leftTransX $xStart $y 0.3
+    stack $leftTransX $y 3 5
+    hwire m5 $busX($net) $leftTransX $y 0.3
+    stack $busX($net) $y 5 4
+    bus_tap $net $y
+}
+
+# dummy ring to VSS on both sides; this also joins the two VSS buses
+hwire m5 $busX(VSS) [expr {$ringX - 6.6}] $ringY 0.4
+stack $busX(VSS) $ringY 5 4
+bus_tap VSS $ringY
+hwire m5 $ringEast $busX(VSSR) $ringY 0.4
+stack $busX(VSSR) $ringY 5 4
+bus_tap VSSR $ringY
+
+# buses
+foreach net [concat $leftBuses $rightBuses] {
+    set ys [lsort -real $busSpan($net)]
+    vwire m4 $busX($net) [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.4
+}
+
+# ports on their buses, in the schematic's order
+set ports {INP INN VCM VCMI SUMP SUMN SP1 SP1B SN1 SN1B T1 D1 B1 B1B SP2 SP2B SN2 SN2B T2 D2 B2 B2B VDD VSS}
+set index 1
+foreach net $ports {
+    set ys [lsort -real $busSpan($net)]
+    set y [lindex $ys end]
+    box values [grid [expr {$busX($net) - 0.2}]]um [grid [expr {$y - 0.2}]]um \
+        [grid [expr {$busX($net) + 0.2}]]um [grid [expr {$y + 0.2}]]um
+    label $net c m4
+    select area label
+    port make $index
+    select clear
+    incr index
+}
+
+select top cell
+puts "mixer_core size [box width] x [box height] um"
+gds write mixer_core.gds
+quit -noprompt
