@@ -37,6 +37,10 @@ Vrstb rstb 0 {vdd}
 * the mixer itself, with its exchanged-input switches held open
 xmix inp inn vcm vcmi sump sumn s1 s1b 0 vdd t1 d1 b1 b1b s2 s2b 0 vdd t2 d2 b2 b2b vdd 0 mixer_core
 
+* summing-node route to the integrator and OTA, as in the channel
+XCWSUMP sump 0 cparasitic C=20f
+XCWSUMN sumn 0 cparasitic C=20f
+
 * integrator and OTA, 1 pF next stage per output
 xint sump sumn outp outn vcm vcmi dci dcib dcr dcrb rst rstb vdd 0 integrator
 xota sump sumn outp outn vcm vbp vbpc vbnc vbn dci dcib dcr dcrb rst rstb vdd 0 ota

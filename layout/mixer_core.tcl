@@ -61,40 +61,71 @@ proc bus_tap {net y} {
 # capacitor array
 
 # Rows from bottom to top. A and B are bank C1 (P, N), a and b bank C2 (P, N),
-# d a dummy. Each row holds at most two banks, one track each above and below.
+# d a dummy. A row holds the two sides of one bank only, so that no top-plate
+# strap of one bank passes over the bottom plates of the other, and every row
+# holds as many P as N units, so that a strap couples equally to both sides of
+# the rows next to it. Rows whose straps face each other are complements.
 set arrayMap {
-    dBbddBbB
-    AaAaAaAa
-    AAbAbAbA
-    BBBaBaBa
-    bBBBbBbB
-    AaAaAaAA
-    bBbBbBbB
-    aAaddAdA
+    ABABAB
+    BABABA
+    ababab
+    bababa
+    dABABd
+    ABABAB
+    ababab
+    bababa
+    BABABA
+    ABABAB
 }
 array set bankNet {A 1P B 1N a 2P b 2N}
 
 set pitchX 7.8
-set pitchY 9.2
 set rows [llength $arrayMap]
 set cols [string length [lindex $arrayMap 0]]
 
-# unit geometry around its centre: 6 x 6 MIM, Metal5 plate with a tab below
-# for the bottom-plate via, which keeps 0.81 um from the MIM (MIM.i)
+# Unit geometry around its centre: 6 x 6 MIM and a Metal5 plate with a tab
+# for the bottom-plate via, which keeps 0.81 um from the MIM (MIM.i).
+# Odd rows have the tab above, even rows below, so that tabs face tabs and
+# top-plate straps face straps. No strap then runs beside another row's tab,
+# and C1 meets C2 only where tabs face each other.
 set plateW 3.6
-set plateTop 3.6
-set plateBottom -5.2
+set plateMargin 3.6
+set plateTab 5.2
 set topTrack {-2.0 2.0}
-set bottomTrack {-4.1 -4.75}
+set bottomTrack {4.1 4.75}
+set tabGap 0.4
+set strapGap 8.0
 
-proc unit_centre {row col} {
-    global pitchX pitchY
-    list [expr {$col * $pitchX}] [expr {$row * $pitchY}]
+proc tab_side {row} {expr {$row % 2 == 0 ? -1 : 1}}
+
+set y 0.0
+for {set row -1} {$row <= $rows} {incr row} {
+    set rowY($row) $y
+    if {[tab_side $row] > 0} {
+        set y [expr {$y + 2 * $plateTab + $tabGap}]
+    } else {
+        set y [expr {$y + $strapGap}]
+    }
 }
 
-proc draw_unit {x y} {
-    global plateW plateTop plateBottom
-    rect m5 [expr {$x - $plateW}] [expr {$y + $plateBottom}] [expr {$x + $plateW}] [expr {$y + $plateTop}]
+proc unit_centre {row col} {
+    global pitchX rowY
+    list [expr {$col * $pitchX}] $rowY($row)
+}
+
+# plate extent below and above the centre
+proc plate_span {row} {
+    global plateMargin plateTab
+    if {[tab_side $row] > 0} {
+        return [list [expr {-$plateMargin}] $plateTab]
+    }
+    list [expr {-$plateTab}] $plateMargin
+}
+
+proc draw_unit {row x y} {
+    global plateW
+    lassign [plate_span $row] below above
+    rect m5 [expr {$x - $plateW}] [expr {$y + $below}] [expr {$x + $plateW}] [expr {$y + $above}]
     square mimcap $x $y 6.0
     square mimcc $x $y 5.6
     square m6 $x $y 5.6
@@ -110,7 +141,7 @@ proc cell_kind {row col} {
 for {set row -1} {$row <= $rows} {incr row} {
     for {set col -1} {$col <= $cols} {incr col} {
         lassign [unit_centre $row $col] x y
-        draw_unit $x $y
+        draw_unit $row $x $y
     }
 }
 
@@ -119,13 +150,16 @@ for {set row -1} {$row <= $rows} {incr row} {
     for {set col -1} {$col <= $cols} {incr col} {
         if {[cell_kind $row $col] ne "d"} continue
         lassign [unit_centre $row $col] x y
+        lassign [plate_span $row] below above
         if {[cell_kind $row [expr {$col + 1}]] eq "d" && $col < $cols} {
-            rect m5 [expr {$x + $plateW}] [expr {$y + $plateBottom}] [expr {$x + $pitchX - $plateW}] [expr {$y + $plateTop}]
+            rect m5 [expr {$x + $plateW}] [expr {$y + $below}] [expr {$x + $pitchX - $plateW}] [expr {$y + $above}]
             rect m6 [expr {$x + 2.8}] [expr {$y - 1.0}] [expr {$x + $pitchX - 2.8}] [expr {$y + 1.0}]
         }
         if {[cell_kind [expr {$row + 1}] $col] eq "d" && $row < $rows} {
-            rect m5 [expr {$x - $plateW}] [expr {$y + $plateTop}] [expr {$x + $plateW}] [expr {$y + $pitchY + $plateBottom}]
-            rect m6 [expr {$x - 1.0}] [expr {$y + 2.8}] [expr {$x + 1.0}] [expr {$y + $pitchY - 2.8}]
+            set yNext $rowY([expr {$row + 1}])
+            set belowNext [lindex [plate_span [expr {$row + 1}]] 0]
+            rect m5 [expr {$x - $plateW}] [expr {$y + $above}] [expr {$x + $plateW}] [expr {$yNext + $belowNext}]
+            rect m6 [expr {$x - 1.0}] [expr {$y + 2.8}] [expr {$x + 1.0}] [expr {$yNext - 2.8}]
         }
     }
 }
@@ -158,14 +192,14 @@ for {set row 0} {$row < $rows} {incr row} {
         lassign [unit_centre $row $first] xFirst y
         lassign [unit_centre $row $last] xLast
         set yTop [expr {$y + [lindex $topTrack $slot]}]
-        set yBottom [expr {$y + [lindex $bottomTrack $slot]}]
+        set yBottom [expr {$y + [tab_side $row] * [lindex $bottomTrack $slot]}]
         for {set col 0} {$col < $cols} {incr col} {
             if {[string index $line $col] ne $kind} continue
             lassign [unit_centre $row $col] x
             square via6 $x $yTop 2.0
             stack $x $yBottom 3 5
         }
-        lappend topRuns [list $bankNet($kind) [expr {$xFirst - 1.0}] $yTop]
+        lappend topRuns [list $bankNet($kind) [expr {$ringX - 1.0}] $yTop]
         lappend bottomRuns [list $bankNet($kind) [expr {$xLast + 0.2}] $yBottom]
         incr slot
     }
@@ -175,18 +209,21 @@ for {set row 0} {$row < $rows} {incr row} {
 # switches
 
 # One multi-finger device: gates joined by the generator's Metal1 strap,
-# drains strapped in Metal2 above, sources in Metal2 below, and a thick-oxide
-# tap on the far side. Every terminal leaves towards the bus channel (dir +1
-# east, -1 west) as a Metal2 line; the tap leaves as a Metal3 line.
+# drains strapped in Metal2 on the gate side, sources on the other side, and
+# a thick-oxide tap on the far end. Every terminal leaves towards the bus
+# channel (dir +1 east, -1 west) as a Metal2 line, the tap as a Metal3 line.
+# The gate line runs outside the drain strap, from a via beyond the far end
+# contact. A flipped device (flip -1) has its gate side below.
 set pitchFinger 0.83
-proc device {name type w nf xChannel yBase dir} {
+proc device {name type w nf xChannel yFloor dir flip} {
     global pitchFinger
-    set params [list w $w l 0.45 nf $nf m 1 conn_gates 1 topc 1 botc 0 \
+    if {$flip > 0} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
+    set params [list w $w l 0.45 nf $nf m 1 conn_gates 1 {*}$contacts \
         viasrc 100 viadrn 100 viagate 0 guard 0]
-    box values 0um ${yBase}um 0um ${yBase}um
+    box values 0um 0um 0um 0um
     magic::gencell sg13g2::sg13_$type $name {*}$params
 
-    # move the device so that its gate via sits 0.8 um short of the channel edge
+    # move the device so that its end contact sits 1.2 um short of the channel edge
     findlabel $name/D0
     lassign [box values] x0 yc
     set xLast [expr {$x0 + $nf * $pitchFinger}]
@@ -197,6 +234,15 @@ proc device {name type w nf xChannel yBase dir} {
     }
     select cell $name
     if {$shift >= 0} {move e [grid $shift]um} else {move w [grid [expr {-$shift}]]um}
+
+    # then up, so that its lowest line keeps 1 um from everything below
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    findlabel $name/G
+    lassign [box values] xg yg
+    set lowest [expr {min($by1, $yg + 1.2 * $flip - 0.15, $yc - $flip * ($w / 2.0 + 0.55) - 0.15)}]
+    select cell $name
+    move n [grid [expr {$yFloor + 1.0 - $lowest}]]um
     select cell $name
     lassign [box values] bx1 by1 bx2 by2
     findlabel $name/D0
@@ -206,39 +252,40 @@ proc device {name type w nf xChannel yBase dir} {
     set xLast [expr {$x0 + $nf * $pitchFinger}]
     select clear
 
-    set yDrain [expr {$yg + 0.6}]
-    set ySource [expr {$yc - $w / 2.0 - 0.55}]
+    set yDrain [expr {$yg + $flip * 0.6}]
+    set yGateLine [expr {$yDrain + $flip * 0.6}]
+    set ySource [expr {$yc - $flip * ($w / 2.0 + 0.55)}]
 
     # drain and source straps
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + $k * $pitchFinger}]
         if {$w < 0.5} {
             # the generator's Metal1 on a narrow contact is below the minimum area (M1.d)
-            rect m1 [expr {$x - 0.15}] [expr {$yc - 0.3}] [expr {$x + 0.15}] [expr {$yc + 0.1}]
+            rect m1 [expr {$x - 0.15}] [expr {$yc - $flip * 0.3}] [expr {$x + 0.15}] [expr {$yc + $flip * 0.1}]
         }
         if {$k % 2 == 0} {
-            vwire m2 $x $yc [expr {$yDrain + 0.15}] 0.26
+            vwire m2 $x $yc [expr {$yDrain + $flip * 0.15}] 0.26
         } else {
-            vwire m2 $x [expr {$ySource - 0.15}] $yc 0.26
+            vwire m2 $x [expr {$ySource - $flip * 0.15}] $yc 0.26
         }
     }
     hwire m2 [expr {$x0 - 0.13}] [expr {$xLast + 0.13}] $yDrain 0.3
     hwire m2 [expr {$x0 - 0.13}] [expr {$xLast + 0.13}] $ySource 0.3
 
-    # gate: the Metal1 strap runs on to a via beyond the end contact
     if {$dir > 0} {
-        set xGate [expr {$xLast + 0.8}]
-        set xTap [expr {$x0 - 1.1}]
+        set xGate [expr {$x0 - 0.8}]
+        set xTap [expr {$x0 - 1.6}]
         set xEdge [expr {$xLast + 0.13}]
     } else {
-        set xGate [expr {$x0 - 0.8}]
-        set xTap [expr {$xLast + 1.1}]
+        set xGate [expr {$xLast + 0.8}]
+        set xTap [expr {$xLast + 1.6}]
         set xEdge [expr {$x0 - 0.13}]
     }
     hwire m1 $xg $xGate $yg 0.16
     stack $xGate $yg 1 2
+    vwire m2 $xGate [expr {$yg - $flip * 0.2}] [expr {$yGateLine + $flip * 0.15}] 0.3
 
-    # tap beside the end finger
+    # tap beside the far end contact
     set tapH [expr {max($w, 0.5)}]
     if {$type eq "hv_nmos"} {
         rect hvptap [expr {$xTap - 0.25}] [expr {$yc - $tapH / 2 - 0.07}] [expr {$xTap + 0.25}] [expr {$yc + $tapH / 2 + 0.07}]
@@ -256,8 +303,10 @@ proc device {name type w nf xChannel yBase dir} {
     }
     stack $xTap $yc 1 3
 
-    set top [expr {max($by2, $yDrain + 0.15)}]
-    return [list $top $yDrain $yg $ySource $yc $xEdge $xGate $xTap]
+    set lines [list $yGateLine $ySource]
+    set top [expr {max($by2, [tcl::mathfunc::max {*}$lines] + 0.15)}]
+    set bottom [expr {min($by1, [tcl::mathfunc::min {*}$lines] - 0.15)}]
+    return [list $bottom $top $yDrain $yGateLine $ySource $yc $xEdge $xGate $xTap]
 }
 
 # Connect one terminal line from the device edge to its bus.
@@ -271,7 +320,9 @@ proc to_bus {net xFrom y layer} {
 
 # bus channels: left (bottom plates, inputs, phases) and right (top plates, summing)
 set leftBuses {BOTTOM2N BOTTOM2P BOTTOM1N BOTTOM1P VCM INN INP B2B B2 SN2B SN2 SP2B SP2 B1B B1 SN1B SN1 SP1B SP1 VSS VDD}
-set rightBuses {TOP1P TOP2P SUMP VCMI T1 D1 T2 D2 SUMN TOP2N TOP1N VSSR}
+# On the right every top-plate line crosses each phase bus once and no phase
+# line crosses a top-plate bus, so P and N see the same clock coupling.
+set rightBuses {TOP1P TOP2P TOP2N TOP1N SUMP VCMI SUMN T1 D1 T2 D2 VSSR}
 set busPitch 0.9
 set x [expr {$leftTransX - 1.6}]
 foreach net $leftBuses {
@@ -301,33 +352,37 @@ foreach bank {1 2} nf {17 12} {
     }
 }
 
-# right column: top-plate and dump switches, P and N mirrored about the middle
+# Right column: top-plate and dump switches, P and N mirrored about the middle.
+# The top plate takes the source strap, away from the gate line, and every
+# dump switch is flipped, so that gate lines face gate lines and top-plate
+# lines face top-plate lines.
 set rightDevices {}
 foreach {bank side sum} {1 P SUMP 2 P SUMP 2 N SUMN 1 N SUMN} {
     set nf [expr {$bank == 1 ? 17 : 12}]
     set top TOP$bank$side
     lappend rightDevices \
-        [list MT$bank$side hv_nmos 0.4 $nf $top T$bank VCMI VSSR] \
-        [list MD$bank$side hv_nmos 0.4 $nf $top D$bank $sum VSSR]
+        [list MT$bank$side hv_nmos 0.4 $nf VCMI T$bank $top VSSR 1] \
+        [list MD$bank$side hv_nmos 0.4 $nf $sum D$bank $top VSSR -1]
 }
 
 proc place_column {devices xChannel yStart dir} {
     set y $yStart
     foreach dev $devices {
-        lassign $dev name type w nf drain gate source bulk
-        lassign [device $name $type $w $nf $xChannel [expr {$y + 1.0}] $dir] \
-            top yDrain yGate ySource yTap xEdge xGate xTap
+        lassign $dev name type w nf drain gate source bulk flip
+        if {$flip eq ""} {set flip 1}
+        lassign [device $name $type $w $nf $xChannel $y $dir $flip] \
+            bottom top yDrain yGate ySource yTap xEdge xGate xTap
         to_bus $drain $xEdge $yDrain m2
         to_bus $gate $xGate $yGate m2
         to_bus $source $xEdge $ySource m2
         to_bus $bulk $xTap $yTap m3
-        set y [expr {$top + 1.0}]
+        set y $top
     }
     return $y
 }
 
-set arrayBottom [expr {-$pitchY + $plateBottom}]
-set arrayTop [expr {$rows * $pitchY + $plateTop}]
+set arrayBottom [expr {$rowY(-1) + [lindex [plate_span -1] 0]}]
+set arrayTop [expr {$rowY($rows) + [lindex [plate_span $rows] 1]}]
 set leftHeight [expr {[llength $leftDevices] * 5.0}]
 set leftTop [place_column $leftDevices $leftChannelEdge [expr {($arrayBottom + $arrayTop - $leftHeight) / 2.0}] 1]
 set rightHeight [expr {[llength $rightDevices] * 4.0}]
