@@ -61,21 +61,21 @@ proc bus_tap {net y} {
 # capacitor array
 
 # Rows from bottom to top. A and B are bank C1 (P, N), a and b bank C2 (P, N),
-# d a dummy. A row holds the two sides of one bank only, so that no top-plate
-# strap of one bank passes over the bottom plates of the other, and every row
-# holds as many P as N units, so that a strap couples equally to both sides of
-# the rows next to it. Rows whose straps face each other are complements.
+# d a dummy. Each row holds one bank side only, under its own top-plate strap,
+# so that no strap passes over another net's plates and no P strap runs beside
+# an N strap. P and N rows alternate, and the rows of each bank side are placed
+# about the middle of the array.
 set arrayMap {
-    ABABAB
-    BABABA
-    ababab
-    bababa
-    dABABd
-    ABABAB
-    ababab
-    bababa
-    BABABA
-    ABABAB
+    AAdAAA
+    BBBBBB
+    aaaaaa
+    bbbbbb
+    BBBBBB
+    AAAAAA
+    bbbbbb
+    aaaaaa
+    AAAAAA
+    BBBdBB
 }
 array set bankNet {A 1P B 1N a 2P b 2N}
 
@@ -91,8 +91,8 @@ set cols [string length [lindex $arrayMap 0]]
 set plateW 3.6
 set plateMargin 3.6
 set plateTab 5.2
-set topTrack {-2.0 2.0}
-set bottomTrack {4.1 4.75}
+set topTrack {0.0}
+set bottomTrack {4.1}
 set tabGap 0.4
 set strapGap 8.0
 
@@ -322,7 +322,7 @@ proc to_bus {net xFrom y layer} {
 set leftBuses {BOTTOM2N BOTTOM2P BOTTOM1N BOTTOM1P VCM INN INP B2B B2 SN2B SN2 SP2B SP2 B1B B1 SN1B SN1 SP1B SP1 VSS VDD}
 # On the right every top-plate line crosses each phase bus once and no phase
 # line crosses a top-plate bus, so P and N see the same clock coupling.
-set rightBuses {TOP1P TOP2P TOP2N TOP1N SUMP VCMI SUMN T1 D1 T2 D2 VSSR}
+set rightBuses {TOP1P TOP2P TOP1N TOP2N SUMP VCMI SUMN T1 D1 T2 D2 VSSR}
 set busPitch 0.9
 set x [expr {$leftTransX - 1.6}]
 foreach net $leftBuses {
