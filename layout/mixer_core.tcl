@@ -91,8 +91,7 @@ set cols [string length [lindex $arrayMap 0]]
 set plateW 3.6
 set plateMargin 3.6
 set plateTab 5.2
-set topTrack {0.0}
-set bottomTrack {4.1}
+set bottomTrack 4.1
 set tabGap 0.4
 set strapGap 8.0
 
@@ -174,35 +173,27 @@ set ringWest [expr {$ringX - $plateW}]
 lassign [unit_centre -1 $cols] ringEastX
 set ringEast [expr {$ringEastX + $plateW}]
 
-# per row: the two banks present, their top tracks (TopMetal2) and bottom tracks (Metal3)
+# Per row: the TopMetal2 strap joining the top plates and the Metal3 track
+# joining the bottom plates. The strap starts over the ring, so that every
+# unit has it across both of its gaps.
 set rightBusX0 [expr {$ringEast + 4.0}]
 set leftTransX [expr {$ringWest - 1.2}]
 set topRuns {}
 set bottomRuns {}
 for {set row 0} {$row < $rows} {incr row} {
     set line [lindex $arrayMap $row]
-    set banks {}
-    foreach kind [split $line ""] {
-        if {$kind ne "d" && [lsearch $banks $kind] < 0} {lappend banks $kind}
+    set kind [string index [string map {d ""} $line] 0]
+    lassign [unit_centre $row 0] x y
+    set yBottom [expr {$y + [tab_side $row] * $bottomTrack}]
+    for {set col 0} {$col < $cols} {incr col} {
+        if {[string index $line $col] ne $kind} continue
+        lassign [unit_centre $row $col] x
+        square via6 $x $y 2.0
+        stack $x $yBottom 3 5
     }
-    set slot 0
-    foreach kind $banks {
-        set first [string first $kind $line]
-        set last [string last $kind $line]
-        lassign [unit_centre $row $first] xFirst y
-        lassign [unit_centre $row $last] xLast
-        set yTop [expr {$y + [lindex $topTrack $slot]}]
-        set yBottom [expr {$y + [tab_side $row] * [lindex $bottomTrack $slot]}]
-        for {set col 0} {$col < $cols} {incr col} {
-            if {[string index $line $col] ne $kind} continue
-            lassign [unit_centre $row $col] x
-            square via6 $x $yTop 2.0
-            stack $x $yBottom 3 5
-        }
-        lappend topRuns [list $bankNet($kind) [expr {$ringX - 1.0}] $yTop]
-        lappend bottomRuns [list $bankNet($kind) [expr {$xLast + 0.2}] $yBottom]
-        incr slot
-    }
+    lassign [unit_centre $row [string last $kind $line]] xLast
+    lappend topRuns [list $bankNet($kind) [expr {$ringX - 1.0}] $y]
+    lappend bottomRuns [list $bankNet($kind) [expr {$xLast + 0.2}] $yBottom]
 }
 
 # ---------------------------------------------------------------------------
@@ -384,7 +375,7 @@ proc place_column {devices xChannel yStart dir} {
 set arrayBottom [expr {$rowY(-1) + [lindex [plate_span -1] 0]}]
 set arrayTop [expr {$rowY($rows) + [lindex [plate_span $rows] 1]}]
 set leftHeight [expr {[llength $leftDevices] * 5.0}]
-set leftTop [place_column $leftDevices $leftChannelEdge [expr {($arrayBottom + $arrayTop - $leftHeight) / 2.0}] 1]
+place_column $leftDevices $leftChannelEdge [expr {($arrayBottom + $arrayTop - $leftHeight) / 2.0}] 1]
 set rightHeight [expr {[llength $rightDevices] * 4.0}]
 place_column $rightDevices $rightChannelEdge [expr {($arrayBottom + $arrayTop - $rightHeight) / 2.0}] -1
 
