@@ -5,6 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by hand and reported each fault with its failing case. The plan
 was fixed as below, and each finding is held by a test or run of ours. A second reading of
 the plan and the specification added cases R1 to R4; they are listed after the first nine.
+A review of the corners, layout and model work added S1 and S2, listed last.
 
 .. list-table::
    :header-rows: 1
@@ -117,4 +118,30 @@ the plan and the specification added cases R1 to R4; they are listed after the f
        README say so. Recovery and removal belong in the flow's constraints and slacks.
      - Not built yet: the flow stands in ``signoff/pending`` with this rule
        (reset_release_timing).
-
+   * - S1
+     - CI does not fit a machine with two cores. The whole CI used 282 min of CPU, 67
+       whole-detector transients of about 250 s each, which is at least 141 min of wall
+       time on two cores against CI's 120 min, before the model and the drawn array add
+       theirs.
+     - high
+     - A CI budget of 150 min of CPU. Each lever is measured and recorded: step limit,
+       tolerances, integration method, clock-driver device count, shorter records for the
+       tones and linearity benches, the startup bench's step limit. Adopted: drivers
+       without a complement on the T and D lines, a 48-clock linearity record. The budget
+       is not met; it stands in ``signoff/pending`` (ci_cpu_budget, transient_budget).
+     - Design notes, Cost of verification, with the before and after figures of each
+       lever; the CPU and wall time of each landing's ``.ci/run`` in its closing note.
+   * - S2
+     - The co-simulation's time-reversal line voided plain deck runs at random: 4 of 43
+       runs printed it, and detect and supply, already met, were plain decks that signoff
+       voids on any line that starts with Error.
+     - high
+     - Every whole-detector run goes through ``scripts/simulate.tcl``, which checks the 21
+       driver outputs against the sequencer's schedule (tick states, gaps, and every edge
+       against its CLK edge) and voids the run on any miss. It accepts the reversal line
+       only then, and prints its count. detect and supply are command benches now. The
+       cause lies in d_cosim, which cannot abandon a step, and is described in the design
+       notes.
+     - ``tests/runs.test`` (a correct sequence, late edges, a lost edge, a glitch between
+       tick centres, garbled and missing inputs, reversal lines with and without a good
+       sequence); ``reversal_lines`` printed by every whole-detector run.
