@@ -15,9 +15,9 @@ VVP := build/rtl/cacsync_seq.vvp
 
 BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 
-.PHONY: all netlists rtl bench-inputs layout layout-png detect test tcltest seq-check signoff clean
+.PHONY: all netlists rtl bench-inputs layout extract layout-png detect test tcltest seq-check signoff clean
 
-all: netlists rtl bench-inputs layout
+all: netlists rtl bench-inputs layout extract
 
 netlists: $(NETLISTS)
 
@@ -40,7 +40,7 @@ build/bench/clock_detect.txt: scripts/clock_source.tcl | build/bench
 build/bench/clock_startup.txt: scripts/clock_source.tcl | build/bench
 	tclsh $< $@ 400 1420
 
-build/xschem build/rtl build/bench build/layout $(XSCHEM_HOME)/.xschem:
+build/xschem build/rtl build/bench build/layout build/extracted $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
 # mixer_core drawn in Magic; the script writes the GDS into build/layout
@@ -55,6 +55,16 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl | build/layout
 	@test -s $@ && ! grep -Eiq 'error|failure|failed' build/layout/magic.log || \
 	    { rm -f $@; echo "Magic failed on $< (see build/layout/magic.log)"; exit 1; }
 	@grep -m1 'mixer_core size' build/layout/magic.log
+
+# mixer_core extracted again with each switch's fingers merged into one instance
+extract: build/extracted/mixer_core.spice
+
+build/extracted/mixer_core.spice: layout/extract.tcl build/layout/mixer_core.gds build/xschem/mixer_core.spice | build/extracted
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/extracted/magic.log 2>&1
+	@test -s $@ && ! grep -Eiq 'error|failure|failed' build/extracted/magic.log || \
+	    { rm -f $@; echo "Magic failed on $< (see build/extracted/magic.log)"; exit 1; }
+	@grep -m1 'Devs merged' build/extracted/magic.log
 
 layout-png: build/layout/mixer_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/mixer_core_layout.png

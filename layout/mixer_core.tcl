@@ -426,6 +426,14 @@ foreach net $ports {
     incr index
 }
 
+# plain labels on the plate buses, so that extracted netlists keep the schematic's names
+foreach net {TOP1P TOP2P TOP1N TOP2N BOTTOM1P BOTTOM2P BOTTOM1N BOTTOM2N} {
+    set y [lindex [lsort -real $busSpan($net)] end]
+    box values [grid [expr {$busX($net) - 0.2}]]um [grid [expr {$y - 0.2}]]um \
+        [grid [expr {$busX($net) + 0.2}]]um [grid [expr {$y + 0.2}]]um
+    label $net c m4
+}
+
 select top cell
 puts "mixer_core size [box width] x [box height] um"
 gds write mixer_core.gds
