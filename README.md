@@ -81,6 +81,7 @@ the pending list.
 | `make detect` | builds the netlists and the sequencer, then runs one detect transient at tt and prints I, Q and the vector error (about 5 minutes) |
 | `make test` | builds everything, runs the Tcl measurement tests, runs `signoff run signoff/cacsync.toml` whole and prints the pending list |
 | `make tcltest` | the Tcl measurement tests alone |
+| `make extract` | extracts mixer_core from its drawn GDS with Magic, each switch's fingers merged into one instance (m=17 or m=12), into build/extracted/mixer_core.spice, the netlist that every bench simulates; `make all` includes it |
 
 `.ci/run` installs what CI needs on a fresh machine and calls `make test`.
 
