@@ -5,6 +5,7 @@ OTA differential and common-mode loop gain in the integrator, every feedback con
 .include ../build/xschem/ota.spice
 .include ../build/xschem/integrator.spice
 .include ../build/xschem/bias.spice
+.include ../build/xschem/mixer_core.spice
 
 .param fs=800k cu=55f
 
@@ -40,78 +41,8 @@ Vrst rst 0 0
 Vrstb rstb 0 {vdd}
 Vlink link 0 {vdd}
 
-* mixer banks, each unit its own instance
-.subckt units17 top bottom
-XC0 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC1 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC2 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC3 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC4 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC5 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC6 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC7 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC8 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC9 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC10 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC11 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC12 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC13 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC14 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC15 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC16 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-.ends
-.subckt units12 top bottom
-XC0 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC1 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC2 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC3 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC4 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC5 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC6 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC7 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC8 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC9 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC10 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC11 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-.ends
-XC1P tp1 bp1 units17
-XC1N tn1 bn1 units17
-XC2P tp2 bp2 units12
-XC2N tn2 bn2 units12
-XW1TP tp1 0 cparasitic C=10f
-XW1TN tn1 0 cparasitic C=10f
-XW1BP bp1 0 cparasitic C=20f
-XW1BN bn1 0 cparasitic C=20f
-XW2TP tp2 0 cparasitic C=7f
-XW2TN tn2 0 cparasitic C=7f
-XW2BP bp2 0 cparasitic C=14f
-XW2BN bn2 0 cparasitic C=14f
-
-* bank switches, C2 at 12/17 of C1's width
-XS1PN bp1 s1 inp 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=17
-XS1PP inp s1b bp1 vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 m=17
-XS1NN bn1 s1 inn 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=17
-XS1NP inn s1b bn1 vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 m=17
-XT1P tp1 t1 vcmi 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XT1N tn1 t1 vcmi 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XD1P tp1 d1 sump 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XD1N tn1 d1 sumn 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XB1PN bp1 b1 vcm 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XB1PP vcm b1b bp1 vdd sg13_hv_pmos w=1.0u l=0.45u ng=1 m=17
-XB1NN bn1 b1 vcm 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XB1NP vcm b1b bn1 vdd sg13_hv_pmos w=1.0u l=0.45u ng=1 m=17
-XS2PN bp2 s2 inp 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=12
-XS2PP inp s2b bp2 vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 m=12
-XS2NN bn2 s2 inn 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=12
-XS2NP inn s2b bn2 vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 m=12
-XT2P tp2 t2 vcmi 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=12
-XT2N tn2 t2 vcmi 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=12
-XD2P tp2 d2 sump 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=12
-XD2N tn2 d2 sumn 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=12
-XB2PN bp2 b2 vcm 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=12
-XB2PP vcm b2b bp2 vdd sg13_hv_pmos w=1.0u l=0.45u ng=1 m=12
-XB2NN bn2 b2 vcm 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=12
-XB2NP vcm b2b bn2 vdd sg13_hv_pmos w=1.0u l=0.45u ng=1 m=12
+* the mixer itself, with its exchanged-input switches held open
+xmix inp inn vcm vcmi sump sumn s1 s1b 0 vdd t1 d1 b1 b1b s2 s2b 0 vdd t2 d2 b2 b2b vdd 0 mixer_core
 
 * integrator and OTA, 1 pF next stage per output; the OTA inputs are gp/gn
 xint sump sumn outp outn vcm vcmi dci dcib dcr dcrb rst rstb vdd 0 integrator

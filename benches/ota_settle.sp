@@ -5,6 +5,7 @@ OTA settling in its integrator, largest C1 packet at full scale
 .include ../build/xschem/ota.spice
 .include ../build/xschem/integrator.spice
 .include ../build/xschem/bias.spice
+.include ../build/xschem/mixer_core.spice
 
 * slot timing: the dump slot starts at tdump, the sampling slot one slot earlier
 .param tick=78.125n slot=1.25u tdump=2u tsamp={tdump-slot} edge=1n trst=0.5u
@@ -38,50 +39,16 @@ Vd1 d1 0 pwl(0 0 {tdump} 0 {tdump+edge} {vdd} {tdump+15*tick} {vdd} {tdump+15*ti
 Vb1 b1 0 pwl(0 0 {tdump} 0 {tdump+edge} {vdd} {tdump+15*tick} {vdd} {tdump+15*tick+edge} 0)
 Vb1b b1b 0 pwl(0 {vdd} {tdump} {vdd} {tdump+edge} 0 {tdump+15*tick} 0 {tdump+15*tick+edge} {vdd})
 
-* C1 bank, 17 units per side, each its own instance: top plates tp/tn, bottom plates bp/bn
-.subckt units17 top bottom
-XC0 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC1 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC2 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC3 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC4 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC5 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC6 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC7 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC8 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC9 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC10 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC11 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC12 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC13 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC14 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC15 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-XC16 top bottom cap_cmim w=6.0e-6 l=6.0e-6
-.ends
-XC1P tp bp units17
-XC1N tn bn units17
-XWTP tp 0 cparasitic C=10f
-XWTN tn 0 cparasitic C=10f
-XWBP bp 0 cparasitic C=20f
-XWBN bn 0 cparasitic C=20f
+* C2 samples while C1 dumps, so its top plates sit at VCMI and its dump switches are open
+Vt2 t2 0 {vdd}
+Vs2 s2 0 {vdd}
+Vs2b s2b 0 0
+Vd2 d2 0 0
+Vb2 b2 0 0
+Vb2b b2b 0 {vdd}
 
-* C1 switches: input TGs, top plates to VCMI, dump to the summing nodes, bottom plates to VCM
-XSPN bp s1 inp 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=17
-XSPP inp s1b bp vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 m=17
-XSNN bn s1 inn 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=17
-XSNP inn s1b bn vdd sg13_hv_pmos w=1.5u l=0.45u ng=1 m=17
-XTP tp t1 vcmi 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XTN tn t1 vcmi 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XDP tp d1 sump 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XDN tn d1 sumn 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XBPN bp b1 vcm 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XBPP vcm b1b bp vdd sg13_hv_pmos w=1.0u l=0.45u ng=1 m=17
-XBNN bn b1 vcm 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=17
-XBNP vcm b1b bn vdd sg13_hv_pmos w=1.0u l=0.45u ng=1 m=17
-
-* idle C2 bank, top plates held at VCMI: its open dump switches load the summing nodes
-XD2P sump 0 vcmi 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=12
-XD2N sumn 0 vcmi 0 sg13_hv_nmos w=0.4u l=0.45u ng=1 m=12
+* the mixer itself, with its exchanged-input switches held open
+xmix inp inn vcm vcmi sump sumn s1 s1b 0 vdd t1 d1 b1 b1b s2 s2b 0 vdd t2 d2 b2 b2b vdd 0 mixer_core
 
 * integrator and OTA, 1 pF next stage per output
 xint sump sumn outp outn vcm vcmi dci dcib dcr dcrb rst rstb vdd 0 integrator
