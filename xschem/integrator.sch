@@ -43,23 +43,23 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=l13 lab=DNS}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 lab=DCI}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l15 lab=SUMN}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M3N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M3N l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=DPO}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=DCI}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=OUTP}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VSS}
-T {DCI} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 200 0 0 {name=M3P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {DCI, narrow: opens before M1, its charge reaches SUMP through Cd} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 200 0 0 {name=M3P l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l21 lab=OUTP}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l22 lab=DCIB}
 C {devices/lab_pin.sym} 340 170 0 1 {name=l23 lab=DPO}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 200 0 0 {name=M4N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 200 0 0 {name=M4N l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 170 0 1 {name=l25 lab=DNO}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l26 lab=DCI}
 C {devices/lab_pin.sym} 660 230 0 1 {name=l27 lab=OUTN}
 C {devices/lab_pin.sym} 660 200 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=M4P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=M4P l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l29 lab=OUTN}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l30 lab=DCIB}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l31 lab=DNO}
