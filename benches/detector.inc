@@ -27,8 +27,10 @@ Vdvdd dvdd 0 {dvdd}
 Iref vdd iref 10u
 Rref vdd iref 5meg
 
-* source: two 1 kohm legs around the detector's own VCM pin
-Ecm incm 0 vcm 0 1
+* source: two 1 kohm legs around the detector's own VCM pin, moved by cmshift
+.param cmshift=0
+Ecm incm shift vcm 0 1
+Vshift shift 0 {cmshift}
 Vinp srcp incm sin(0 {phalf} {fin} 0 0 {phase})
 Vinn srcn incm sin(0 {nhalf} {fin} 0 0 {phase})
 Rsrcp srcp inp 1k

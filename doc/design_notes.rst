@@ -1,39 +1,93 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first circuit, with its cause and the fix.
-Figures are from the schematic (transistor netlists with estimated wire loads) unless an
-entry says otherwise.
+Each entry is a failure met while building the detector, with its cause and the fix, or a
+measurement that the design rests on. Figures up to the drawn mixer_core are from the
+schematics with estimated wire loads; later ones say whether mixer_core was the extracted
+layout.
 
-Cost of one whole-detector transient
-------------------------------------
+Cost of verification
+--------------------
 
-The plan budgets one whole-detector transient of 81 clocks (103.3 us) at 120 s of CPU on
-one thread at ss. We timed the detect deck with GNU time, ngspice 45, one thread:
+CI must fit a machine with two cores, so we count the CPU time of the whole ``.ci/run``
+(user plus sys) against 150 min, and one whole-detector transient of 81 clocks against the
+plan's 120 s at ss. Before this work the whole CI took 283 min of CPU, and 67 whole-detector
+transients of 230 to 262 s each made nearly all of it. A transient spends about three quarters
+of its time loading the 463 PSP devices, of which the 21 clock drivers held 294.
 
-=============================================== ======== =========
-Run                                             Corner   CPU time
-=============================================== ======== =========
-reltol 1e-3, trtol 7, KLU, digital CLK          ss       262 s
-the same                                        tt       258 s
-reltol 1e-4, trtol 7                            tt       506 s
-reltol 1e-4, trtol 1, first 13 us only (*)      ss       83 s
-=============================================== ======== =========
+We looked at where the time steps go in a 20-clock run at ss. A tick in which no line switches
+takes about 8 points, set by the 10 ns step limit, while each of the five ticks per slot in which
+lines switch takes 45 to 65 points: the bridge ramps, the driver stages and the charge transfer
+that follows. About one step in five is rejected by the truncation-error test. Newton never
+fails to converge, since raising ``itl4`` changes nothing.
 
-(*) With the RST line driven by a PWL source, since the bridge stops this run at E0.
+Each lever was tried on that 20-clock run at ss (gear, reltol 1e-3, trtol 7, KLU unless the
+row says otherwise). CPU times were taken on a loaded machine and scatter by about 10%
+between identical runs, so the iteration count is the figure to compare.
 
-Tightening reltol to 1e-4 doubles the cost and moves I and Q by 0.01% of full scale
-(vector error 0.309% against 0.294% at tt), so the standard reltol serves the function
-rows. With trtol cut to 1 as well, the run costs 2.5 times as much per microsecond and
-stops at the first edge out of reset (next entry). Matrix loading takes 90% of the time:
-the detector has 463 PSP transistors, 294 of them in the 21 clkdrv instances, and every
-sequencer edge forces small steps through the drivers' transitions. Already cut: CLK is an
-event file read by d_source, so only the bridges into clkdrv are analog breakpoints (a
-d_osc clock forced a step limit of a few ns); KLU; five saved nodes; standard tolerances.
-A longer print step (50 ns against 10 ns) saves 14% but at 200 ns the Icarus shim reports
-time reversal, so 10 ns is kept. The budget is still missed by a factor of 2.2, so it
-stands in ``signoff/pending``. The next cut is in the circuit: the eight T and D lines use
-no complement, and their drivers could drop the complement stage.
+============================================== ========== =========== ======= ================
+Run                                            Iterations Time points CPU     Time reversals
+============================================== ========== =========== ======= ================
+10 ns step limit (as before)                   29,553     7,225       63 s    0
+40 ns step limit                               34,809     5,566       80 s    12
+trapezoidal rule, 10 ns                        22,929     5,696       57 s    0
+trapezoidal rule, 40 ns                        22,021     3,982       54 s    3
+trapezoidal rule, 10 ns, chgtol 1e-13          69,610     18,061      161 s   0
+40 ns, abstol 1e-10, vntol 1e-5                25,944     5,512       63 s    0
+``bypass=1`` or ``itl4=30``                    29,553     7,225       62 s    0
+============================================== ========== =========== ======= ================
+
+A longer step limit or looser tolerances give fewer points but more rejected steps, and
+``bypass`` does nothing for the OSDI devices. The trapezoidal rule saves a fifth of the
+iterations but is not accurate enough here: the 81-clock detect run at tt read a vector error
+of 0.506% against 0.293% with gear (I 0.19% and Q 0.29% low), so it moves a function figure
+by ten times what a cut may. Whole-detector runs keep gear.
+
+What was adopted:
+
+- The T and D lines have drivers without a complement stage, which takes the detector from
+  463 to 431 PSP devices (Clock drivers, below).
+- The linearity bench reads a 48-clock record (16 to settle, a 32-clock window), because both
+  of its amplitudes settle through the same pole from the same start. At tt on the same
+  circuit the compression read 0.0109% against 0.0079% from 81 clocks, a move of 0.003% of
+  full scale.
+- The tones bench reads a 60-clock record: 44 clocks to settle and a window of two LO periods.
+  Its 300 and 500 kHz responses are 60 dB below full scale but ride on an LO-rate ripple of
+  about 0.1 V, and the start-up transient of that ripple decays only through the 20 kHz pole,
+  so the ratio argument that serves linearity does not hold here. With 16 clocks to settle
+  the rejection read 51.0 and 47.5 dB against 60.6 and 58.3 dB. The table gives the figures
+  of the same tt runs (81 clocks, gear, before the driver change) read with other windows;
+  a shorter record gives the same waveform up to its end, so these are the figures that the
+  shorter records would give.
+
+======================================= ============= =============
+Settling clocks, window                 300 kHz       500 kHz
+======================================= ============= =============
+49, four LO periods (as before)         60.57 dB      58.31 dB
+49, two LO periods                      60.51 dB      58.27 dB
+44, two LO periods (adopted, 60 clocks) 60.34 dB      58.09 dB
+40, two LO periods                      60.04 dB      57.79 dB
+36, two LO periods                      59.48 dB      57.24 dB
+16, four LO periods (48 clocks)         51.01 dB      47.54 dB
+======================================= ============= =============
+
+  The adopted record reads 0.23 dB below the old one at tt, inside the 0.5 dB that a cut may
+  move a rejection figure. The remaining transient can move a reading either way by about
+  that much.
+
+What was tried and not adopted:
+
+- A 10 ns step limit in the startup bench, which would save about a quarter of its cost. With
+  the new drivers the run at ss passed with both supplies together and with VDD late, but
+  with DVDD late it stopped at 27.4 us with "timestep too small" while the latches resolved
+  on the ramp. The bench keeps 5 ns.
+
+The one whole-detector transient of 81 clocks at ss now takes TODO s (TODO). The plan's 120 s
+is not reached, and the whole CI takes TODO min of CPU against 150; both stand in
+``signoff/pending`` (transient_budget, ci_cpu_budget). The tones bench alone is 40 runs (three
+corners and five mismatch samples, five inputs each).
+What limits every run is the device evaluation per Newton iteration, which only fewer PSP
+devices or fewer switching events per slot would reduce.
 
 Timestep too small at the first edge out of reset
 -------------------------------------------------
@@ -115,19 +169,8 @@ about 0.3 V of overdrive, could not pull down against its PMOS. It does: at full
 and M2 carry about eight times the current of the 0.3 um PMOS loads, and the clkdrv bench
 still sees every edge with both input levels moved 20% of DVDD inside the rails (22.5% with
 the kit's mos_sf devices, run by hand). The slowest edge there is 2.68 ns (schematic,
-``signoff sim`` of clkdrv at ss with the crossing supplies). The slowest edge found anywhere
-is Y rising at ss, 85 C, 3.0 V (3.82 ns, by hand, not a signoff corner), set by P2 charging
-LATCHB and the small N3. Two resizings would bring it to about 3.5 ns; neither is applied
-yet.
-
-Known gaps in the first cut
----------------------------
-
-- Every line has the same clkdrv. The plan scales the C2 switches and their drivers to 12/17
-  of C1's so that both banks see the same delay; the switches are scaled but the drivers
-  are not.
-- The top level gives each B line 40 fF of wire, while the clkdrv bench loads its output
-  with 100 fF as well as two mixer_cores.
+``signoff sim`` of clkdrv at ss with the crossing supplies) in the first cut and 1.88 ns
+after the resizing described under Clock drivers.
 
 Sequencer stuck in reset after a stepped operating point
 --------------------------------------------------------
@@ -172,22 +215,38 @@ moved from 0.2942% to 0.2930%, and the failing sample ran through in 263 s (vect
 Compression at ss
 -----------------
 
-The compression row is met at every corner, but with little margin at ss: 0.189% against
-the specification's 0.2% (0.112% at ff, 0.003% at tt, first whole CI run). The plan budgets
-0.1%. At θ = 0 the I outputs swing VCM ± 0.53 V at VDD 3.0 V, and the OTA's output stage
-is the likely limit there. It is to be looked at when the corners are closed.
+The first CI run read 0.189% of compression at ss and 0.112% at ff against the
+specification's 0.2% and the plan's 0.1%. The cause was in the integrator, not the OTA's
+output stage. The DCI switches on the output side of Cd open before the summing-side switch,
+and their channel charge, which follows the output voltage, reached SUMP through Cd. Narrowing
+them from 1 and 2 um to 0.4 um brought compression to 0.063% at ss and 0.017% at ff (48-clock
+linearity bench, extracted mixer_core, ``signoff sim`` at b27b279). The same ss runs at 81
+clocks read 0.066%. Settling, phase margins and noise did not move (ota_settle 108 to 119 ns,
+differential margin 79.9 to 80.4 degrees, common-mode margin 93.3 to 95.6 degrees, noise
+16.2 to 20.5 uV at ss, tt and ff).
 
 Time reversal in the Icarus shim
 --------------------------------
 
-In the second whole CI run four command-bench runs (of 43) printed "Error: time reversal
-... in Icarus Shim VPI!" two to six times, and ``scripts/simulate.tcl`` voided them. The
-shim prints it when ngspice rejects an analog step that ended on a CLK edge after the
-sequencer had already run to that edge; the shim keeps its state instead of stepping back.
-The linearity run at tt with three of these lines gave I = 1.05884 V and Q = −0.00118 V,
-the same to five digits as the same run without them in the first CI run, so the line
-alone no longer voids a run. Any other error in the same log still does. signoff's own deck
-runs (detect, supply) would still be voided by such a line; none printed one so far.
+In the second whole CI run four runs of 43 printed "Error: time reversal ... in Icarus Shim
+VPI!" two to six times. ngspice's d_cosim advances Icarus to the time of every analog step
+that it is called in, and cannot take a step back. When ngspice then rejects that step, it
+calls d_cosim again at an earlier time, and the shim reports the reversal and keeps its
+state. The lines we read show Icarus at a rising CLK edge and ngspice asking for a time about
+2 ns before it, which is a rejected step that ended on the edge. Such rejections come with
+longer steps (12 lines in a 20-clock run with a 40 ns step limit, none with 10 ns), and they
+cannot be removed from the project's side, since d_cosim has no support for abandoning a
+step. An output edge that Icarus produced in the abandoned step could be lost.
+
+Every whole-detector run (detect, supply, tones, linearity, startup) therefore goes through
+``scripts/simulate.tcl``, which saves the 21 driver outputs and checks them against the
+sequencer's schedule before it reports anything. In every tick the lines must hold their
+scheduled states, the one-tick gaps and the top-plate rule, and every edge must belong to its
+CLK edge (the same count, the same direction, at most 10 ns after the edge). A run that misses
+any of this is void, reversal lines or not. A reversal line is accepted only when the
+sequence holds, and every run prints their count (``reversal_lines``) and its CLK-to-sample
+delay, which the detect bench's row reads. detect and supply became command benches for this,
+because signoff voids a plain deck run on any line that starts with Error.
 
 Goals and pending rows that signoff refused
 -------------------------------------------
@@ -197,3 +256,84 @@ current) failed the first whole run, because a goal can only name the figure of 
 They are rows of our own now (clk_to_sample, startup_input_current). In the second run
 signoff failed the pending rows of the two stretch rows of the model, since a stretch row
 fails nothing; they stand under a key of our own in the pending list.
+
+Clock drivers
+-------------
+
+The slowest clkdrv edge found by hand was Y rising at ss, 85 C, 3.0 V (3.82 ns against the
+4 ns row). P2 (0.3/2.5 um) charged LATCHB slowly, and the 0.5 um N3 then pulled DRIVE down
+against 15 um of gates. P2 is now 1.5 um long, M2 is 6 um wide to win back the flip margin,
+N3 is doubled and P3 trimmed to 1.5 um. The edge is 2.60 ns there, and the flip margin at the
+crossing supplies is 17.5% of DVDD (it was 20%). Widening M1 instead was faster, but its drain
+capacitance held LATCH down against MCAP while VDD ramped with DVDD absent, and Y rose to
+1.39 V. M1 stays at 8 um unless MCAP grows with it.
+
+The eight T and D lines use no complement, so they have their own driver without the
+complement stage (clkdrv_single, 10 devices against 14).
+
+Scaling only the output stages of the C2 drivers to 12/17 made the bank skew worse. With
+identical drivers C2 opened 11 ps before C1; with the output stages at 12/17 it opened 38 to
+49 ps early, because the pre-driver sees less load and the T lines' 25 fF of wire is not
+scaled. The C2 drivers (clkdrv_c2, clkdrv_single_c2) scale P3 together with the output
+stages and keep N3 at full size, which holds the skew within 5 ps at tt, ss and ff
+(clkdrv_skew bench, schematic, before 2f0c3a7 and after 2e0bfec):
+
+====== ============================= ===========================
+Corner Before (same drivers), C2-C1  After (C2 drivers at 12/17)
+====== ============================= ===========================
+tt     -10.6 ps                      +1.9 ps
+ss     -11.3 ps                      -4.6 ps
+ff     -10.4 ps                      +4.0 ps
+====== ============================= ===========================
+
+Drawn mixer_core
+----------------
+
+The first extracted array missed charge_ratio by −1413, −984 and −1835 ppm at tt, ss and
+ff. Its rows mixed C1 and C2 units, and each row's bottom-plate via tab ran beside the next
+row's top-plate strap. C2's bottom plates switch during C1's dump, so that coupling moved
+charge. Each row now holds one bank side, and alternate rows are mirrored so that tabs face
+tabs and straps face straps (−243, +109 and −654 ppm).
+
+Moving a dump switch's gate line outside its drain strap put D1 beside the TOP2P line, which
+floats while D1 falls, and the ratio went to about −4600 ppm. Every dump switch is now
+flipped so that gate lines face gate lines, and the right-hand buses are ordered so that no
+phase line crosses a top-plate bus. The planted fault mixer_dump_gate_coupling keeps one
+switch unflipped and is caught by charge_ratio (−5666, −4561 and −6927 ppm).
+
+With P and N straps 2 um apart in every row, 51 fF (C1) and 38 fF (C2) of P-to-N top-plate
+coupling acted on the mixer bench's moving summing nodes (+1342 to +1450 ppm). One bank side
+per row brought this down to 13 and 9 fF. The array now reads +396, +512 and +320 ppm at
+tt, ss and ff (extracted, ``signoff run signoff/mixer_core.toml``).
+
+KLayout's DRC first reported NW.e1 (the NWell around the hv ntap enclosed it by less than
+0.62 um) and M1.d (the generator's Metal1 on 0.4 um contacts was below the minimum area).
+The script widens the NWell and adds a Metal1 patch on each narrow contact. Magic once wrote
+an incomplete GDS ("Failure to read entire subtree") from a stale .mag that pointed to
+generated cells never written to disk, so the script now starts from an empty cell and make
+checks Magic's log.
+
+Magic extracts each finger of a switch as a device of its own, which gave 464 transistors per
+mixer_core against the schematic's 32 and would have tripled the cost of every
+whole-detector run. ``layout/extract.tcl`` extracts the drawn GDS with Magic's own parallel
+merge (32 instances with m=17 or m=12), and both configurations simulate that netlist through
+their ``extracted`` key. It also sorts the coupling capacitors, because Magic writes them in a
+different order on each run and the order alone moved charge_ratio by up to 12 ppm. Plain
+labels on the eight plate buses keep the schematic's net names after flattening. With the
+extraction checked against the schematic before any bench runs, an open top plate is now
+caught by LVS, not by the mixer bench, so the strap fault names lvs.
+
+Conversion gain with the drawn array
+------------------------------------
+
+With the drawn array in place the detector's conversion gain reads about 0.9% above G0, and
+the vector error at tt went from 0.29% to 0.86% (detect at tt, extracted mixer_core,
+``signoff sim`` at 17552e2). Magic adds 0.68 fF between the plates of every unit on top of
+the cap_cmim device (C87 BOTTOM1P–TOP1P is 11.4 fF for 17 units), which makes each bank
+1.2% larger than its unit count. A lone unit drawn by hand extracts the same 0.68 fF, and
+0.40 fF with a 2 um TopMetal1 pad in place of the 5.6 um one, so most of it is TopMetal1 and
+the MIM plate edge seen against Metal5. The kit's model already carries a perimeter term
+(0.96 fF a unit), so part of this is likely counted twice. Both banks grow alike and the C2/C1
+ratio holds. The integrator's Cf is still a schematic of ideal units; once it is drawn from
+the same unit and strap, its own parasitic returns G0 to its nominal value. Until then the
+function rows are met with less margin (0.86% against 1% at tt).
