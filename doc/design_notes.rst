@@ -216,14 +216,35 @@ Compression at ss
 -----------------
 
 The first CI run read 0.189% of compression at ss and 0.112% at ff against the
-specification's 0.2% and the plan's 0.1%. The cause was in the integrator, not the OTA's
-output stage. The DCI switches on the output side of Cd open before the summing-side switch,
-and their channel charge, which follows the output voltage, reached SUMP through Cd. Narrowing
-them from 1 and 2 um to 0.4 um brought compression to 0.063% at ss and 0.017% at ff (48-clock
-linearity bench, extracted mixer_core, ``signoff sim`` at b27b279). The same ss runs at 81
-clocks read 0.066%. Settling, phase margins and noise did not move (ota_settle 108 to 119 ns,
-differential margin 79.9 to 80.4 degrees, common-mode margin 93.3 to 95.6 degrees, noise
-16.2 to 20.5 uV at ss, tt and ff).
+specification's 0.2% and the plan's 0.1%. The OTA was not the cause. In its integrator loop
+with the outputs forced apart, its gain at 10 Hz fell from 1328 at VCM to 1306 at VCM ±
+0.55 V at ss (1.6%, worth about 0.003% of compression), and at that swing every device kept
+at least 0.07 V of Vds above Vdsat. The cause was in the integrator. The DCI switches on the
+output side of Cd (M3N/M3P, M4N/M4P) open before the summing-side switches on the same edge,
+and for that short time part of their channel charge passes through Cd into SUMP. When the
+2 um PMOS turns off depends on the output voltage, so that charge is nonlinear in the output.
+
+``benches/integrator_swing.sp`` (run by hand, one channel clocked with a static input,
+0.585 V against ten times 0.0585 V) showed it: 0.180% at ss, with an output step at tick 8 of
+−0.42 mV at the large level against −0.07 mV at the small one.
+
+================================================ ========= ========= =========
+Change in the integrator (hand-run bench)        ss        ff        tt
+================================================ ========= ========= =========
+none                                             0.180%    0.165%
+NMOS switches narrowed to 0.4 um                 0.197%
+PMOS switches narrowed to 0.4 um                 0.073%
+both narrowed to 0.4 um (adopted)                0.072%    0.030%    0.041%
+0.8 um switches with 0.4 um dummies              0.095%
+================================================ ========= ========= =========
+
+The dummies did worse because the charge does not split evenly between the two sides. With
+the narrow switches the linearity bench reads 0.055%, 0.023% and 0.015% at ss, ff and tt
+(81 clocks, schematic mixer_core, ``signoff sim`` at 08236fc), and 0.063% and 0.017% at ss
+and ff with the extracted mixer_core and the 48-clock record (``signoff sim`` at b27b279;
+0.066% at ss from 81 clocks on the same circuit). Settling, phase margins and noise did not
+move (ota_settle 108 to 119 ns, differential margin 79.9 to 80.4 degrees, common-mode margin
+93.3 to 95.6 degrees, noise 16.2 to 20.5 uV over ss, tt and ff).
 
 Time reversal in the Icarus shim
 --------------------------------

@@ -142,3 +142,16 @@ T {wiring and plates} 40 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 320 800 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 320 770 0 0 {name=l87 lab=OUTN}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l88 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C5 model=cparasitic C=32f spiceprefix=X}
+C {devices/lab_pin.sym} 0 970 0 0 {name=l89 lab=SUMP}
+C {devices/lab_pin.sym} 0 1030 0 1 {name=l90 lab=OUTP}
+T {plate to plate, 0.68 fF a unit as the drawn mixer_core extracts} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 320 1000 0 0 {name=C6 model=cparasitic C=32f spiceprefix=X}
+C {devices/lab_pin.sym} 320 970 0 0 {name=l91 lab=SUMN}
+C {devices/lab_pin.sym} 320 1030 0 1 {name=l92 lab=OUTN}
+C {sg13g2_pr/cap_cpara.sym} 640 1000 0 0 {name=C7 model=cparasitic C=5.4f spiceprefix=X}
+C {devices/lab_pin.sym} 640 970 0 0 {name=l93 lab=DPS}
+C {devices/lab_pin.sym} 640 1030 0 1 {name=l94 lab=DPO}
+C {sg13g2_pr/cap_cpara.sym} 960 1000 0 0 {name=C8 model=cparasitic C=5.4f spiceprefix=X}
+C {devices/lab_pin.sym} 960 970 0 0 {name=l95 lab=DNS}
+C {devices/lab_pin.sym} 960 1030 0 1 {name=l96 lab=DNO}
