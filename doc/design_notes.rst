@@ -347,14 +347,19 @@ caught by LVS, not by the mixer bench, so the strap fault names lvs.
 Conversion gain with the drawn array
 ------------------------------------
 
-With the drawn array in place the detector's conversion gain reads about 0.9% above G0, and
-the vector error at tt went from 0.29% to 0.86% (detect at tt, extracted mixer_core,
-``signoff sim`` at 17552e2). Magic adds 0.68 fF between the plates of every unit on top of
-the cap_cmim device (C87 BOTTOM1P–TOP1P is 11.4 fF for 17 units), which makes each bank
-1.2% larger than its unit count. A lone unit drawn by hand extracts the same 0.68 fF, and
-0.40 fF with a 2 um TopMetal1 pad in place of the 5.6 um one, so most of it is TopMetal1 and
-the MIM plate edge seen against Metal5. The kit's model already carries a perimeter term
-(0.96 fF a unit), so part of this is likely counted twice. Both banks grow alike and the C2/C1
-ratio holds. The integrator's Cf is still a schematic of ideal units; once it is drawn from
-the same unit and strap, its own parasitic returns G0 to its nominal value. Until then the
-function rows are met with less margin (0.86% against 1% at tt).
+With the drawn array in place the detector's conversion gain first read about 0.9% above
+G0, and the vector error at tt went from 0.29% to 0.86% (detect at tt, extracted
+mixer_core, ``signoff sim`` at 17552e2); under mismatch it reached 1.09% (``make
+mismatch`` at b27b279). Magic adds 0.68 fF between the plates of every unit on top of the
+cap_cmim device (BOTTOM1P to TOP1P is 11.4 fF for 17 units), which makes each bank 1.2%
+larger than its unit count. A lone unit drawn by hand extracts the same 0.68 fF, and 0.40 fF
+with a 2 um TopMetal1 pad in place of the 5.6 um one, so most of it is TopMetal1 and the MIM
+plate edge seen against Metal5. Part of it may also be in the kit's perimeter term (0.96 fF a
+unit). Both banks grow alike and the C2/C1 ratio holds.
+
+The integrator's Cf and Cd are still schematics of ideal units, so they did not grow with the
+banks. Once they are drawn from the same unit and strap they will carry the same parasitic,
+so their schematic now carries it as an estimated load: 32 fF across each Cf (47 units) and
+5.4 fF across each Cd (8 units). The pole does not move, since both grow alike. The vector
+error is back to 0.32% at tt and 0.22% at ff (``signoff sim`` at 9b14d8f), and settling,
+phase margins and noise moved by less than 0.5 ns, 0.05 degrees and 0.01 uV.
