@@ -363,3 +363,57 @@ so their schematic now carries it as an estimated load: 32 fF across each Cf (47
 5.4 fF across each Cd (8 units). The pole does not move, since both grow alike. The vector
 error is back to 0.32% at tt and 0.22% at ff (``signoff sim`` at 9b14d8f), and settling,
 phase margins and noise moved by less than 0.5 ns, 0.05 degrees and 0.01 uV.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the crossings of the
+specification's ranges: ss at 85 C (3.0 V), ff at 3.0 V and 85 C, ff at 3.6 V and −20 C,
+and tt transistors with the passives at wcs and at bcs. Every block kept working and every
+row held. Figures below are from that run at eab595b (schematics, mixer_core extracted);
+the clock-driver figures are the worst over the four driver variants.
+
+============ ========== ======= ======= ======== ========= ========= ========== ============
+Crossing     ota_settle PM diff PM cm   clkdrv   flip      Y at      YB at      charge_ratio
+                                        delay    margin    power-up  power-up
+============ ========== ======= ======= ======== ========= ========= ========== ============
+ss, 85 C     135.8 ns   80.8°   95.5°   2.65 ns  22.5%     0.105 V   2.999 V    +545 ppm
+ff, 3.0 V    119.8 ns   80.3°   94.8°   2.03 ns  35%       0.085 V   3.000 V    +399 ppm
+ff, −20 C    93.7 ns    79.6°   95.4°   1.24 ns  37.5%     0.120 V   3.600 V    +259 ppm
+tt, wcs      118.9 ns   80.4°   95.8°   1.75 ns  30%       0.109 V   3.300 V    +437 ppm
+tt, bcs      105.8 ns   79.9°   95.1°   1.74 ns  30%       0.121 V   3.300 V    +347 ppm
+============ ========== ======= ======= ======== ========= ========= ========== ============
+
+The limits are the specification's (500 ns, 60 degrees, ±2000 ppm) and the project's own
+clkdrv rows (4 ns, 10% of DVDD, 0.3 V and 2.7 V). The static driver current stayed below
+1 nA. The slowest driver edge, 2.65 ns at ss and 85 C, was 3.82 ns before the clock-driver
+change.
+
+Mismatch and input common mode
+------------------------------
+
+``make mismatch`` runs detect and linearity at five fixed seeds at tt (kit MOS, resistor and
+capacitor mismatch), and ``make input-range`` runs detect at tt and ss with the source's
+common mode 0.25 V above and below the VCM pin. Both were run at 9b14d8f (schematics,
+mixer_core extracted).
+
+======== ============ =========== ==========
+Sample   Vector error Compression Offset
+======== ============ =========== ==========
+worst    0.578%       0.059%      2.41 mV
+best     0.305%       0.053%      1.32 mV
+======== ============ =========== ==========
+
+The offset is the mean of the two low-level runs of the linearity bench, as a magnitude of I
+and Q; the nominal circuit has 0.01 mV.
+
+================== ============ ============
+Source common mode Vector error Vector error
+                   at tt        at ss
+================== ============ ============
+VCM + 0.25 V       0.490%       0.552%
+VCM − 0.25 V       0.193%       0.290%
+================== ============ ============
+
+Against 0.32% at VCM (tt), the function rows hold across VCM ± 0.25 V. A wider range has not
+been simulated.

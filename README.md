@@ -23,8 +23,10 @@ SystemVerilog sequencer makes every switch phase from a 12.8 MHz clock.
 For an input A·cos(2π·100 kHz·(t − t0) + θ), with t0 the slot-0 sampling instant and A the
 differential peak, the outputs averaged over whole LO periods are I = G0·A·cos θ and
 Q = G0·A·sin θ, with G0 = (34 + 24√2)/64 = 1.0616. Full scale is 2 Vpp differential.
-INP and INN must be biased at the detector's own VCM pin (VDD/2), since every bank's bottom
-plates return to VCM in its dump. Other input common modes have not been simulated.
+INP and INN must be biased within 0.25 V of the detector's own VCM pin (VDD/2), since every
+bank's bottom plates return to VCM in its dump. Across that range the vector error stays
+below 0.6% at tt and ss (design notes, Mismatch and input common mode); a wider range has
+not been simulated.
 RST_N must be released synchronously to CLK (see the sequencer's documentation, Reset and
 start).
 
