@@ -83,7 +83,7 @@ seq-check: all
 	printf '* sequencer check\n.param dvdd=1.2\n' > $(SEQ_DIR)/header.spice
 	printf '* no cells\n' > $(SEQ_DIR)/cells.spice
 	SIGNOFF_DIR=$(SEQ_DIR) SIGNOFF_HEADER=$(SEQ_DIR)/header.spice SIGNOFF_NETLIST=$(SEQ_DIR)/cells.spice \
-	    tclsh scripts/simulate.tcl benches/seq_cosim.sp cosim
+	    tclsh scripts/simulate.tcl -sequencer benches/seq_cosim.sp cosim
 	tclsh scripts/seq_check.tcl $(SEQ_DIR)/cosim/seq.dat > $(SEQ_DIR)/figures.txt
 	@cat $(SEQ_DIR)/figures.txt
 	@grep -qx 'seq_errors = 0' $(SEQ_DIR)/figures.txt || { echo 'sequencer check failed'; exit 1; }

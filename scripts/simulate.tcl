@@ -1,11 +1,17 @@
 #!/usr/bin/env tclsh
-# simulate.tcl DECK RUN [NAME=VALUE ...]: one whole-detector run of DECK in $SIGNOFF_DIR/RUN
+# simulate.tcl [-sequencer] DECK RUN [NAME=VALUE ...]: one whole-detector run of DECK in
+# $SIGNOFF_DIR/RUN. -sequencer runs a deck of the sequencer alone, whose lines
+# scripts/seq_check.tcl checks instead of the switch-sequence check.
 
 source [file join [file dirname [info script]] cacsync_runs.tcl]
 
 cacsync::main simulate.tcl {
+    set sequencer_only [expr {[lindex $argv 0] eq "-sequencer"}]
+    if {$sequencer_only} {
+        set argv [lrange $argv 1 end]
+    }
     if {[llength $argv] < 2} {
-        cacsync::fail "usage: simulate.tcl DECK RUN \[NAME=VALUE ...\]"
+        cacsync::fail "usage: simulate.tcl \[-sequencer\] DECK RUN \[NAME=VALUE ...\]"
     }
     set arguments [lassign $argv deck run]
     if {![regexp {^[A-Za-z0-9_]+$} $run]} {
@@ -34,7 +40,9 @@ cacsync::main simulate.tcl {
     set body [string map [list \$ROOT/build/rtl/cacsync_seq.vvp ./cacsync_seq.vvp \
                               \$ROOT $cacsync::root] $body]
 
-    set body [cacsync::add_sequence_probes $body]
+    if {!$sequencer_only} {
+        set body [cacsync::add_sequence_probes $body]
+    }
 
     set channel [open [file join $directory run.sp] w]
     puts $channel "* $run: [file tail $deck] $arguments"
@@ -47,5 +55,9 @@ cacsync::main simulate.tcl {
     if {[catch {exec sh -c "cd '$directory' && ngspice -b run.sp > run.log 2>&1"} message]} {
         cacsync::fail "ngspice failed in $directory: $message"
     }
-    cacsync::judge_run $directory
+    if {$sequencer_only} {
+        list reversal_lines [cacsync::check_log [file join $directory run.log]]
+    } else {
+        cacsync::judge_run $directory
+    }
 }

@@ -80,10 +80,15 @@ the pending list.
 
 | Command | What it does |
 |---|---|
-| `make detect` | builds the netlists and the sequencer, then runs one detect transient at tt and prints I, Q and the vector error (about 5 minutes) |
-| `make test` | builds everything, runs the Tcl measurement tests, runs `signoff run signoff/cacsync.toml` whole and prints the pending list |
+| `make detect` | builds everything, then runs one detect transient at tt and prints I, Q and the vector error (about 4 minutes) |
+| `make test` | builds everything, runs the Tcl measurement tests and the sequencer check, runs `signoff run` whole on `signoff/cacsync.toml` and `signoff/mixer_core.toml`, and prints the pending list |
 | `make tcltest` | the Tcl measurement tests alone |
+| `make layout` | draws mixer_core with Magic into build/layout/mixer_core.gds; `make all` includes it |
 | `make extract` | extracts mixer_core from its drawn GDS with Magic, each switch's fingers merged into one instance (m=17 or m=12), into build/extracted/mixer_core.spice, the netlist that every bench simulates; `make all` includes it |
+| `make layout-png` | redraws `doc/mixer_core_layout.png` from the GDS |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`), outside CI |
+| `make mismatch` | detect and linearity at five mismatch samples at tt (`benches/characterisation.toml`), outside CI |
+| `make input-range` | detect at tt and ss with the source common mode 0.25 V above and below VCM, outside CI |
 
 `.ci/run` installs what CI needs on a fresh machine and calls `make test`.
 
@@ -92,10 +97,11 @@ the pending list.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: mixer_core, ota, integrator, bias, and the clock drivers clkdrv, clkdrv_c2, clkdrv_single and clkdrv_single_c2 |
+| `layout/` | Magic scripts that draw and extract mixer_core, and the script of its PNG |
 | `spice/` | levels above the leaves: cacsync_channel, cacsync_clocks, cacsync |
 | `rtl/` | sequencer and its d_cosim top |
 | `benches/` | ngspice testbenches |
-| `scripts/` | Tcl measurement scripts and the runner of multi-run benches |
+| `scripts/` | Tcl measurement scripts and the runner of whole-detector runs, which checks each run's switch sequence |
 | `tests/` | tcltest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits' copy, the pending list |
-| `doc/` | design review, design notes, sequencer |
+| `signoff/` | sign-off configurations (cacsync of kind models, mixer_core of kind analog), the locked limits' copies, the pending list |
+| `doc/` | design review, design notes, sequencer, layout plot |
