@@ -14,8 +14,10 @@
 .param nrst=400 rst_release={nrst*tclk} te0={(nrst+0.5)*tclk} t0={te0+tick0*tclk}
 .param tmeas={tlast+clocks*tslot} tavg={tmeas-8*tslot} tstop={tmeas}
 
-* solver, as for the other whole-detector runs
-.options klu reltol=1e-3 xtrtol=7
+* solver, as for the other whole-detector runs, with 1 Tohm from every node to ground
+* At ff with DVDD late the step collapsed at 24.6 us while the drivers' latches resolved on
+* the ramp; the shunt carries a few pA, far below any junction leakage.
+.options klu reltol=1e-3 xtrtol=7 rshunt=1e12
 
 * supplies
 Vvdd vdd_source 0 pwl(0 0 {tramp} {vdd}) td={vdd_start}

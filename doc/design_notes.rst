@@ -80,7 +80,9 @@ What was tried and not adopted:
 - A 10 ns step limit in the startup bench, which would save about a quarter of its cost. With
   the new drivers the run at ss passed with both supplies together and with VDD late, but
   with DVDD late it stopped at 27.4 us with "timestep too small" while the latches resolved
-  on the ramp. The bench keeps 5 ns.
+  on the ramp. With ``rshunt=1e12`` added, that run went through, but it took 296 s of CPU
+  against 327 s for a 5 ns run with the earlier drivers, both on a loaded machine, which is
+  within the scatter of the timing. The bench keeps 5 ns and no shunt.
 
 The one whole-detector transient of 81 clocks at ss now takes TODO s (TODO). The plan's 120 s
 is not reached, and the whole CI takes TODO min of CPU against 150; both stand in
@@ -191,6 +193,13 @@ At ss, with both supplies ramping together, the startup run stopped at 23.7 us (
 DVDD 0.40 V) with "timestep too small" while the clkdrv latches resolved. A 5 ns step limit
 passes at the same CPU time. reltol 1e-4 also passes but costs 501 s a run against about
 290 s.
+
+With the new clock drivers the whole CI run at bf6b679 stopped the startup run at ff with
+DVDD late at 24.6 us, again with "timestep too small" on the supply while the latches
+resolved on the DVDD ramp. The startup deck now puts 1 Tohm from every node to ground
+(``rshunt``), which carries a few pA, far below any junction leakage. That run then went
+through (output common-mode error 0.21 mV, peak INP-to-INN current 0.37 uA) at the same
+5 ns step limit.
 
 Deck expansion and kit paths
 ----------------------------
