@@ -82,10 +82,13 @@ What was tried and not adopted:
   with DVDD late it stopped at 27.4 us with "timestep too small" while the latches resolved
   on the ramp. With ``rshunt=1e12`` added, that run went through, but it took 296 s of CPU
   against 327 s for a 5 ns run with the earlier drivers, both on a loaded machine, which is
-  within the scatter of the timing. The bench keeps 5 ns and no shunt.
+  within the scatter of the timing. The bench keeps 5 ns (with the shunt, which it later
+  needed at ff; Step collapse while the supplies ramp).
 
-The one whole-detector transient of 81 clocks at ss now takes TODO s (TODO). The plan's 120 s
-is not reached, and the whole CI takes TODO min of CPU against 150; both stand in
+The one whole-detector transient of 81 clocks at ss now takes 235 s (detect, ``signoff sim``
+at 17552e2, on a machine running other simulations). The plan's 120 s
+is not reached, and the whole CI took 232 min of CPU against 150 (37 min of wall time on 8
+cores, CI run of edd65b2); both stand in
 ``signoff/pending`` (transient_budget, ci_cpu_budget). The tones bench alone is 40 runs (three
 corners and five mismatch samples, five inputs each).
 What limits every run is the device evaluation per Newton iteration, which only fewer PSP

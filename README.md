@@ -32,43 +32,51 @@ start).
 
 ## Results
 
-Every figure below comes from the transistor schematics (leaf cells netlisted from xschem,
-estimated wire loads, no layout yet) simulated by `signoff`. Corners are tt (3.3 V, 27 C),
-ss (3.0 V, −20 C) and ff (3.6 V, 85 C), with DVDD at 1.2, 1.08 and 1.32 V.
-
-The figures are the worst over the corners and the five mismatch samples, from a whole CI
-run (`.ci/run`, which calls `signoff run signoff/cacsync.toml`) on commit 3093d00, except
-noise. The noise bench was then changed to load the OTA with the mixer_core cell itself
-instead of a copy of its banks, and its figure is from `signoff sim` of that bench at tt,
-ss and ff (18.19, 16.29 and 20.55 µV). The other later commits change the pending list,
-the documents, and how the whole-detector testbenches include their shared lines.
+Every figure below comes from a whole CI run (`.ci/run`, which calls `signoff run` on both
+configurations) at commit edd65b2, on 8 cores. The analog leaf cells are xschem schematics
+with estimated wire loads, except mixer_core, which is drawn and simulated as its extracted
+layout (capacitance only) in every bench that contains it. Corners are tt (3.3 V, 27 C), ss
+(3.0 V, −20 C) and ff (3.6 V, 85 C), with DVDD at 1.2, 1.08 and 1.32 V. Each figure is the
+worst over the corners (and the five mismatch samples, where the row has them).
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| I/Q vector error, full scale, 30°, tt | ≤ 1% | 0.293% | tt | schematic |
-| I/Q vector error, every corner | ≤ 2% | 0.345% | ff | schematic |
-| 300 kHz rejection | ≥ 40 dB | 60.6 dB | ss | schematic |
-| 500 kHz rejection | ≥ 40 dB | 58.3 dB | tt | schematic |
-| 300 kHz rejection, five mismatch samples | ≥ 40 dB | 57.3 dB | tt, sample 2 | schematic |
-| 500 kHz rejection, five mismatch samples | ≥ 40 dB | 55.9 dB | tt, sample 2 | schematic |
-| compression, 2 Vpp against 0.2 Vpp, θ = 0 | ≤ 0.2% | 0.185% | ss | schematic |
-| OTA settling to 0.05% | ≤ 500 ns | 117 ns | ff | schematic |
-| differential loop phase margin | ≥ 60° | 80.2° | ss | schematic |
-| common-mode loop phase margin | ≥ 60° | 94.8° | ff | schematic |
-| input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C) | ≤ 40 µV rms | 20.55 µV | ff | schematic, by `signoff sim` |
-| supply current with IREF, 3.3 V, 27 C | ≤ 900 µA | 335 µA | tt | schematic |
-| output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 4.2 mV | tt | schematic |
-| peak INP-to-INN current during start-up (own row) | ≤ 5 µA | 0.30 µA | tt | schematic |
-| CLK edge to top-plate opening (own row) | ≤ 5 ns | 1.01 ns | ss | schematic |
-| clkdrv slowest edge, ss at VDD 3.6 V and DVDD 1.08 V (own row) | ≤ 4 ns | 2.68 ns | ss | schematic |
+| I/Q vector error, full scale, 30°, tt | ≤ 1% | 0.323% | tt | schematic, mixer_core extracted |
+| I/Q vector error, every corner | ≤ 2% | 0.406% | ss | schematic, mixer_core extracted |
+| 300 kHz rejection | ≥ 40 dB | 59.3 dB | tt | schematic, mixer_core extracted |
+| 500 kHz rejection | ≥ 40 dB | 57.9 dB | tt | schematic, mixer_core extracted |
+| 300 kHz rejection, five mismatch samples | ≥ 40 dB | 57.5 dB | tt, sample 1 | schematic, mixer_core extracted |
+| 500 kHz rejection, five mismatch samples | ≥ 40 dB | 57.4 dB | tt, sample 1 | schematic, mixer_core extracted |
+| compression, 2 Vpp against 0.2 Vpp, θ = 0 | ≤ 0.2% | 0.062% | ss | schematic, mixer_core extracted |
+| OTA settling to 0.05% | ≤ 500 ns | 119 ns | ff | schematic, mixer_core extracted |
+| differential loop phase margin | ≥ 60° | 79.9° | ss | schematic, mixer_core extracted |
+| common-mode loop phase margin | ≥ 60° | 94.8° | ff | schematic, mixer_core extracted |
+| input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C) | ≤ 40 µV rms | 20.5 µV | ff | schematic, mixer_core extracted |
+| supply current with IREF, 3.3 V, 27 C | ≤ 900 µA | 334 µA | tt | schematic, mixer_core extracted |
+| output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 1.43 mV | tt, VDD late | schematic, mixer_core extracted |
+| C2/C1 charge ratio against 12/17 (mixer_core configuration) | ±2000 ppm | +512 ppm | ss | extracted layout |
+| mixer_core DRC (kit's KLayout deck) and LVS | clean, match | clean, match | | extracted layout |
+| peak INP-to-INN current during start-up (own row) | ≤ 5 µA | 0.37 µA | ff, DVDD late | schematic, mixer_core extracted |
+| CLK edge to top-plate opening (own row) | ≤ 5 ns | 1.08 ns | ss | schematic, mixer_core extracted |
+| clock-driver slowest edge (own row; crossing row at VDD 3.6 V, DVDD 1.08 V: 1.93 ns) | ≤ 4 ns | 2.11 ns | ss | schematic, mixer_core extracted as load |
+| C2 against C1 top-plate driver skew (own row) | ±0.4 ns | −7 ps | ss | schematic, mixer_core extracted as load |
 | model rows, sequencer bench, reset test and flow | | not built yet | | |
 
-That run ended SIGNOFF FAIL only because two pending rows (the model's stretch rows) had
-nothing failing under them, which the pending list now handles. The compression margin at
-ss is thin (design notes, Compression at ss).
+All four clock-driver variants meet the driver rows, and all 65 whole-detector runs of that
+CI run passed their switch-sequence check with no time-reversal line. That run ended SIGNOFF
+FAIL for one reason: signoff took the start-up figure (1.43 mV against 50 mV) for one
+missing its unit prefix. The startup bench now lists it as printed, which is signoff's own
+remedy; nothing else changed after that run but documents. The three planted
+faults (OTA tail, C2 top-plate strap, dump switch drawn unflipped) were caught. Outside CI,
+the crossings of the ranges, five mismatch samples of the vector error and compression
+(worst 0.58% and 0.059% at tt), and a source common mode 0.25 V off VCM (worst 0.55%) are in
+the design notes, with the runs that made them.
 
-Rows that are not met yet, and parts that are not built yet, are listed in
-`signoff/pending`, which CI prints.
+That CI run took 37 min of wall time and 232 min of CPU (user and sys), over the plan's
+150 min: one 81-clock whole-detector transient costs about 235 s at ss, and CI runs 65 of
+them, most in the tones bench. The budgets stand in `signoff/pending`, with what was tried in
+the design notes (Cost of verification). Rows that are not met yet, and parts that are not
+built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Building and testing
 
