@@ -87,8 +87,8 @@ What was tried and not adopted:
 
 The one whole-detector transient of 81 clocks at ss now takes 235 s (detect, ``signoff sim``
 at 17552e2, on a machine running other simulations). The plan's 120 s
-is not reached, and the whole CI took 232 min of CPU against 150 (37 min of wall time on 8
-cores, CI run of edd65b2); both stand in
+is not reached, and the whole CI took 210 min of CPU against 150 (35 min of wall time on 8
+cores, CI run of 237893d); both stand in
 ``signoff/pending`` (transient_budget, ci_cpu_budget). The tones bench alone is 40 runs (three
 corners and five mismatch samples, five inputs each).
 What limits every run is the device evaluation per Newton iteration, which only fewer PSP
@@ -429,3 +429,11 @@ VCM − 0.25 V       0.193%       0.290%
 
 Against 0.32% at VCM (tt), the function rows hold across VCM ± 0.25 V. A wider range has not
 been simulated.
+
+Start-up figure taken for a missing prefix
+------------------------------------------
+
+The CI run of edd65b2 met every built row, but signoff failed the startup row because the
+figure (1.43 mV against at most 50 mV) looked to it like one printed without its unit's
+prefix. The figure is in mV as the deck prints it, so the startup bench lists cm_err_mv in
+``as_printed``, which is the remedy signoff names.

@@ -33,7 +33,7 @@ start).
 ## Results
 
 Every figure below comes from a whole CI run (`.ci/run`, which calls `signoff run` on both
-configurations) at commit edd65b2, on 8 cores. The analog leaf cells are xschem schematics
+configurations) at commit 237893d, on 8 cores. The analog leaf cells are xschem schematics
 with estimated wire loads, except mixer_core, which is drawn and simulated as its extracted
 layout (capacitance only) in every bench that contains it. Corners are tt (3.3 V, 27 C), ss
 (3.0 V, −20 C) and ff (3.6 V, 85 C), with DVDD at 1.2, 1.08 and 1.32 V. Each figure is the
@@ -63,16 +63,14 @@ worst over the corners (and the five mismatch samples, where the row has them).
 | model rows, sequencer bench, reset test and flow | | not built yet | | |
 
 All four clock-driver variants meet the driver rows, and all 65 whole-detector runs of that
-CI run passed their switch-sequence check with no time-reversal line. That run ended SIGNOFF
-FAIL for one reason: signoff took the start-up figure (1.43 mV against 50 mV) for one
-missing its unit prefix. The startup bench now lists it as printed, which is signoff's own
-remedy; nothing else changed after that run but documents. The three planted
+CI run passed their switch-sequence check with no time-reversal line. cacsync ended SIGNOFF
+OPEN (everything that failed is pending) and mixer_core SIGNOFF PASS. The three planted
 faults (OTA tail, C2 top-plate strap, dump switch drawn unflipped) were caught. Outside CI,
 the crossings of the ranges, five mismatch samples of the vector error and compression
 (worst 0.58% and 0.059% at tt), and a source common mode 0.25 V off VCM (worst 0.55%) are in
 the design notes, with the runs that made them.
 
-That CI run took 37 min of wall time and 232 min of CPU (user and sys), over the plan's
+That CI run took 35 min of wall time and 210 min of CPU (user and sys), over the plan's
 150 min: one 81-clock whole-detector transient costs about 235 s at ss, and CI runs 65 of
 them, most in the tones bench. The budgets stand in `signoff/pending`, with what was tried in
 the design notes (Cost of verification). Rows that are not met yet, and parts that are not
