@@ -382,7 +382,8 @@ Crossings
 ``make crossings`` runs each block's shortest bench once at the crossings of the
 specification's ranges: ss at 85 C (3.0 V), ff at 3.0 V and 85 C, ff at 3.6 V and −20 C,
 and tt transistors with the passives at wcs and at bcs. Every block kept working and every
-row held. Figures below are from that run at eab595b (schematics, mixer_core extracted);
+row held. Figures below are from that run at eab595b (schematics, mixer_core extracted),
+which is before the integrator got its plate-to-plate loads at 9b14d8f and was not rerun after;
 the clock-driver figures are the worst over the four driver variants.
 
 ============ ========== ======= ======= ======== ========= ========= ========== ============
