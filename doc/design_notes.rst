@@ -43,56 +43,93 @@ iterations but is not accurate enough here: the 81-clock detect run at tt read a
 of 0.506% against 0.293% with gear (I 0.19% and Q 0.29% low), so it moves a function figure
 by ten times what a cut may. Whole-detector runs keep gear.
 
-What was adopted:
+The first pass adopted three cuts:
 
 - The T and D lines have drivers without a complement stage, which takes the detector from
   463 to 431 PSP devices (Clock drivers, below).
-- The linearity bench reads a 48-clock record (16 to settle, a 32-clock window), because both
-  of its amplitudes settle through the same pole from the same start. At tt on the same
-  circuit the compression read 0.0109% against 0.0079% from 81 clocks, a move of 0.003% of
-  full scale.
-- The tones bench reads a 60-clock record: 44 clocks to settle and a window of two LO periods.
-  Its 300 and 500 kHz responses are 60 dB below full scale but ride on an LO-rate ripple of
-  about 0.1 V, and the start-up transient of that ripple decays only through the 20 kHz pole,
-  so the ratio argument that serves linearity does not hold here. With 16 clocks to settle
-  the rejection read 51.0 and 47.5 dB against 60.6 and 58.3 dB. The table gives the figures
-  of the same tt runs (81 clocks, gear, before the driver change) read with other windows;
-  a shorter record gives the same waveform up to its end, so these are the figures that the
-  shorter records would give.
+- The linearity bench read a 48-clock record, since both of its amplitudes settle through the
+  same pole from the same start.
+- The tones bench read a 60-clock record (44 clocks to settle, two LO periods). Its 300 and
+  500 kHz responses are 60 dB below full scale but ride on an LO-rate ripple of about 0.1 V,
+  whose start-up transient is 45 times the response and decays only through the 20 kHz pole.
+  With 16 clocks to settle the rejection read 51.0 and 47.5 dB against 60.6 and 58.3 dB.
 
 ======================================= ============= =============
 Settling clocks, window                 300 kHz       500 kHz
 ======================================= ============= =============
-49, four LO periods (as before)         60.57 dB      58.31 dB
-49, two LO periods                      60.51 dB      58.27 dB
-44, two LO periods (adopted, 60 clocks) 60.34 dB      58.09 dB
-40, two LO periods                      60.04 dB      57.79 dB
+49, four LO periods (81 clocks)         60.57 dB      58.31 dB
+44, two LO periods (60 clocks)          60.34 dB      58.09 dB
 36, two LO periods                      59.48 dB      57.24 dB
 16, four LO periods (48 clocks)         51.01 dB      47.54 dB
 ======================================= ============= =============
 
-  The adopted record reads 0.23 dB below the old one at tt, inside the 0.5 dB that a cut may
-  move a rejection figure. The remaining transient can move a reading either way by about
-  that much.
+That left the whole CI at 210 min of CPU (CI run of 237893d), 40 runs of them in the tones
+bench.
+
+Settled reading
+~~~~~~~~~~~~~~~
+
+The output of each channel settles as one decay. The damped integrator is the only state
+that outlives a clock, so from the first LO period on, the mean over each LO period moves
+toward its final value by the same factor every period. The tt runs below show that factor at
+0.284 to 0.287 in every channel of every input, the reference, both harmonic pairs and the
+linearity pairs alike, and the tones runs at ss show 0.283 to 0.295. The final value is then
+the last period mean plus the rest of that geometric series, so four LO periods from t0
+(33 clocks) give what a long record only approaches. ``cacsync::settled`` takes the last three
+of four period means and fails the run when the step before them does not show the same
+factor (within 0.05), so a run that does not settle as one decay is never extrapolated.
+
+The long runs read both ways show that the settled value is what their own tails head for,
+and that the old windows were not quite there. The detect run of 81 clocks at tt
+(``signoff sim`` at ab31611) reads 0.3233% by the old window (LO periods 6 to 9), 0.3140% from
+its last four periods and 0.3133% from its first four. The tones runs of 60 clocks (inverted pairs) read 59.56
+and 58.18 dB from their first four periods and 59.57 and 58.14 dB from their last four.
+
+Every whole-detector record is now 33 clocks. The tones bench lost a run as well: each
+response is read less one run with no input, in place of an inverted pair per tone, so it
+makes four runs (100, 300 and 500 kHz and none) instead of five. The signal-dependent part
+that an inverted pair would also remove was at most 5 uV at tt, 0.04 dB on a rejection
+figure. Linearity keeps its inverted pairs, because compression is a gain and the pairs take
+the odd part of the response. Its even part at full scale was 12 uV at tt.
+
+The same circuit at tt, before and after the cut (runs of ``scripts/simulate.tcl`` with the tt
+header of ``signoff sim``, at ab31611 before the cut and on the working tree of this change
+after it, on 8 cores loaded with 8 runs):
+
+================================= ============================== =============== ============
+Figure at tt                      Before                         After           Move
+================================= ============================== =============== ============
+vector error                      0.3233% (81 clocks)            0.3133%         −0.010% FS
+compression                       0.0535% (48 clocks)            0.0630%         +0.0095% FS
+300 kHz rejection                 59.34 dB (60 clocks)           59.60 dB        +0.26 dB
+500 kHz rejection                 57.96 dB (60 clocks)           58.15 dB        +0.19 dB
+supply current with IREF          333.87 uA (81 clocks)          333.87 uA       0.002 uA
+CLK edge to top-plate opening     0.880 ns                       0.880 ns        0
+CPU of one run                    235 to 251 s (60 clocks)       112 to 126 s
+================================= ============================== =============== ============
+
+Each move is toward the settled value of the long run itself, and inside what a cut may move
+a figure (0.02% of full scale, 0.5 dB). Compression at tt is 0.063%, against 0.008% on the
+first circuits. The Cd switch change and the plate-to-plate loads (Compression at ss,
+Conversion gain with the drawn array) moved it, and the 48-clock window read it 0.01% low.
 
 What was tried and not adopted:
 
-- A 10 ns step limit in the startup bench, which would save about a quarter of its cost. With
-  the new drivers the run at ss passed with both supplies together and with VDD late, but
-  with DVDD late it stopped at 27.4 us with "timestep too small" while the latches resolved
-  on the ramp. With ``rshunt=1e12`` added, that run went through, but it took 296 s of CPU
-  against 327 s for a 5 ns run with the earlier drivers, both on a loaded machine, which is
-  within the scatter of the timing. The bench keeps 5 ns (with the shunt, which it later
-  needed at ff; Step collapse while the supplies ramp).
+- A 40 ns step limit, just over the 39 ns between CLK events, so that a quiet tick takes two
+  points instead of eight. On a 24-clock run at tt it cut the iterations by 14% and moved I and
+  Q by 2e-5 V, but two of four 33-clock runs at tt (300 and 500 kHz) stopped at 0.93 us with
+  "timestep too small" at the reference node while the bias started from zero. The first pass
+  had found 12 time-reversal lines with it at ss. Whole-detector runs keep 10 ns.
+- Longer step limits in the startup bench. With 10 ns the run at ss with both supplies
+  together went through in 13% less CPU, but at ff with DVDD late the step collapsed at
+  24.6 us while the latches resolved on the ramp. 20 and 40 ns, with or without 1 nF on each
+  supply node, collapsed at ss at 23.7 us (VDD near 1.1 V), and 40 ns at ff too. The startup
+  bench keeps 5 ns, and its nine runs (three orders at three corners, 111 us each) are now
+  the largest part of CI.
 
-The one whole-detector transient of 81 clocks at ss now takes 235 s (detect, ``signoff sim``
-at 17552e2, on a machine running other simulations). The plan's 120 s
-is not reached, and the whole CI took 210 min of CPU against 150 (35 min of wall time on 8
-cores, CI run of 237893d); both stand in
-``signoff/pending`` (transient_budget, ci_cpu_budget). The tones bench alone is 40 runs (three
-corners and five mismatch samples, five inputs each).
-What limits every run is the device evaluation per Newton iteration, which only fewer PSP
-devices or fewer switching events per slot would reduce.
+No bench runs an 81-clock transient any more, so the plan's budget for one (120 s at ss)
+stands unmet in ``signoff/pending`` (transient_budget) with its last figure, 235 s. A 33-clock
+record costs about 115 s at tt and 125 s at ss on a loaded machine.
 
 Timestep too small at the first edge out of reset
 -------------------------------------------------

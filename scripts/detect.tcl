@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# detect.tcl FILE T_START PERIODS AMPLITUDE THETA_DEG: I/Q vector error of a detector run
+# detect.tcl FILE T_START PERIODS AMPLITUDE THETA_DEG: I/Q vector error of a detector run,
+# from the settled I and Q of PERIODS (at least 4) whole LO periods from T_START
 
 source [file join [file dirname [info script]] cacsync_measure.tcl]
 
@@ -14,6 +15,6 @@ cacsync::main detect.tcl {
         cacsync::fail "AMPLITUDE must be positive"
     }
 
-    lassign [cacsync::detect_iq $path $start $periods] i q
+    lassign [cacsync::settled_iq $path $start $periods] i q
     list i_v $i q_v $q vector_err_pct [cacsync::vector_error_pct $i $q $amplitude $theta]
 }

@@ -131,7 +131,7 @@ test average-3 {window outside the data fails} -body {
 
 test average-4 {window beyond the file fails in detect} -body {
     run_script detect.tcl [write_iq late.dat 0.5 0.5] 60e-6 4 1 30
-} -result {1 {detect.tcl: window 6e-5 to 0.0001 lies outside the data (0.0 to 9e-5)}} -match glob
+} -result {1 {detect.tcl: window 9e-5 to 0.0001 lies outside the data (0.0 to 9e-5)}} -match glob
 
 # detect
 
@@ -174,20 +174,23 @@ proc run_file {directory run} {
     return [file join $directory $run detect.dat]
 }
 
-# Inverted pair around a large offset: half the difference is AMPLITUDE at PHASE.
-proc write_pair {directory stem amplitude phase} {
-    set i [expr {$amplitude * cos($phase)}]
-    set q [expr {$amplitude * sin($phase)}]
-    write_iq [run_file $directory ${stem}p] [expr {0.3 + $i}] [expr {-0.2 + $q}]
-    write_iq [run_file $directory ${stem}n] [expr {0.3 - $i}] [expr {-0.2 - $q}]
+# A run of its own for each input, and the run zero with no input: each response is its
+# run less zero, so a large offset in every run drops out.
+proc write_run {directory run i q} {
+    write_iq [run_file $directory $run] [expr {0.3 + $i}] [expr {-0.2 + $q}]
+}
+
+proc write_polar {directory run amplitude phase} {
+    write_run $directory $run [expr {$amplitude * cos($phase)}] [expr {$amplitude * sin($phase)}]
 }
 
 test tones-1 {60 dB at 300 kHz and 50 dB at 500 kHz} -setup {
     set directory [makeDirectory tones]
 } -body {
-    write_iq [run_file $directory ref] 0.6 0.8
-    write_pair $directory h3 1e-3 0.4
-    write_pair $directory h5 [expr {pow(10, -2.5)}] 2.0
+    write_run $directory zero 0.0 0.0
+    write_run $directory ref 0.6 0.8
+    write_polar $directory h3 1e-3 0.4
+    write_polar $directory h5 [expr {pow(10, -2.5)}] 2.0
     lassign [run_script tones.tcl $directory 20e-6 4] code output
     set result [figures $output]
     list $code [near [dict get $result rej_300k_db] 60.0 1e-4] [near [dict get $result rej_500k_db] 50.0 1e-4]
@@ -195,12 +198,13 @@ test tones-1 {60 dB at 300 kHz and 50 dB at 500 kHz} -setup {
     removeDirectory tones
 } -result {0 1 1}
 
-test tones-2 {a tone that cancels exactly fails, printing nothing} -setup {
+test tones-2 {a tone equal to the run with no input fails, printing nothing} -setup {
     set directory [makeDirectory tones_zero]
 } -body {
-    write_iq [run_file $directory ref] 0.6 0.8
-    write_pair $directory h3 0.0 0.0
-    write_pair $directory h5 1e-3 0.0
+    write_run $directory zero 0.0 0.0
+    write_run $directory ref 0.6 0.8
+    write_polar $directory h3 0.0 0.0
+    write_polar $directory h5 1e-3 0.0
     run_script tones.tcl $directory 20e-6 4
 } -cleanup {
     removeDirectory tones_zero
@@ -209,12 +213,32 @@ test tones-2 {a tone that cancels exactly fails, printing nothing} -setup {
 test tones-3 {a missing run fails} -setup {
     set directory [makeDirectory tones_missing]
 } -body {
-    write_iq [run_file $directory ref] 0.6 0.8
-    write_pair $directory h3 1e-3 0.0
+    write_run $directory zero 0.0 0.0
+    write_run $directory ref 0.6 0.8
+    write_polar $directory h3 1e-3 0.0
     run_script tones.tcl $directory 20e-6 4
 } -cleanup {
     removeDirectory tones_missing
-} -result {1 {tones.tcl: no such file: *h5p/detect.dat}} -match glob
+} -result {1 {tones.tcl: no such file: *h5/detect.dat}} -match glob
+
+test tones-4 {a missing run with no input fails} -setup {
+    set directory [makeDirectory tones_no_zero]
+} -body {
+    write_run $directory ref 0.6 0.8
+    write_polar $directory h3 1e-3 0.4
+    write_polar $directory h5 1e-3 0.4
+    run_script tones.tcl $directory 20e-6 4
+} -cleanup {
+    removeDirectory tones_no_zero
+} -result {1 {tones.tcl: no such file: *zero/detect.dat}} -match glob
+
+# Inverted pair around a large offset: half the difference is AMPLITUDE at PHASE.
+proc write_pair {directory stem amplitude phase} {
+    set i [expr {$amplitude * cos($phase)}]
+    set q [expr {$amplitude * sin($phase)}]
+    write_iq [run_file $directory ${stem}p] [expr {0.3 + $i}] [expr {-0.2 + $q}]
+    write_iq [run_file $directory ${stem}n] [expr {0.3 - $i}] [expr {-0.2 - $q}]
+}
 
 test linearity-1 {full scale 2% short of ten times the low level} -setup {
     set directory [makeDirectory linearity]
@@ -251,6 +275,81 @@ test linearity-2 {expansion reads as a positive percentage too} -setup {
     list $code [near [dict get [figures $output] compression_pct] 3.0 1e-4]
 } -cleanup {
     removeDirectory linearity_up
+} -result {0 1}
+
+test linearity-4 {an even-order part, equal in both runs of a pair, drops out} -setup {
+    set directory [makeDirectory linearity_even]
+} -body {
+    write_iq [run_file $directory fs_p] [expr {1.0 + 6e-4}] 0.0
+    write_iq [run_file $directory fs_n] [expr {-1.0 + 6e-4}] 0.0
+    write_pair $directory lo_ 0.1 0.0
+    lassign [run_script linearity.tcl $directory 20e-6 4] code output
+    list $code [near [dict get [figures $output] compression_pct] 0.0 1e-6]
+} -cleanup {
+    removeDirectory linearity_even
+} -result {0 1}
+
+# settled value
+
+# Period means that approach FINAL by RATIO each LO period from FINAL + STEP0 / (RATIO - 1)
+proc geometric {final first ratio count} {
+    set means {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend means [expr {$final + ($first - $final) * pow($ratio, $k)}]
+    }
+    return $means
+}
+
+test settled-1 {a one-pole decay gives its final value from four periods} -body {
+    near [cacsync::settled x [geometric 1.0583 0.47 0.285 4]] 1.0583 1e-12
+} -result 1
+
+test settled-2 {the last four of more periods are used} -body {
+    near [cacsync::settled x [list 5.0 {*}[geometric -2e-3 0.05 0.3 5]]] -2e-3 1e-12
+} -result 1
+
+test settled-3 {steps under the floor are taken as settled} -body {
+    cacsync::settled x {0.5 0.5000002 0.4999995 0.5000001}
+} -result 0.5000001
+
+test settled-4 {a decay whose steps change their ratio fails} -body {
+    cacsync::settled h3 {0.0 0.1 0.13 0.131}
+} -returnCodes error -result {h3: does not settle as one decay (step ratios 0.3, 0.03333)}
+
+test settled-5 {a growing run fails} -body {
+    cacsync::settled x [geometric 1.0 0.9 1.2 4]
+} -returnCodes error -match glob -result {x: does not settle as one decay (step ratios 1.2, 1.2)}
+
+test settled-6 {a ringing run fails} -body {
+    cacsync::settled x [geometric 1.0 0.9 -0.3 4]
+} -returnCodes error -match glob -result {x: does not settle as one decay *}
+
+test settled-7 {three periods are too few} -body {
+    cacsync::settled x {1 2 3}
+} -returnCodes error -result {x: 3 LO periods, the settled value needs 4}
+
+test settled-8 {a step under the floor before a large one fails} -body {
+    cacsync::settled x {1.0 1.0 1.01 1.02}
+} -returnCodes error -match glob -result {x: does not settle as one decay (period steps *}
+
+test settled-9 {period means of a ramp are its values at the window centres} -body {
+    set times {0 1e-5 2e-5 3e-5 4e-5}
+    lmap m [cacsync::period_means $times {0 1 2 3 4} 0 4] {format %.6f $m}
+} -result {0.500000 1.500000 2.500000 3.500000}
+
+test detect-5 {detect reads the settled value of a one-pole decay} -body {
+    # I and Q decay toward the ideal 30-degree vector by 0.285 each LO period from 20 us
+    set rows {}
+    set fi [expr {$g0 * cos($pi / 6)}]
+    set fq [expr {$g0 * sin($pi / 6)}]
+    set tau [expr {-10e-6 / log(0.285)}]
+    for {set k 0} {$k <= 1800} {incr k} {
+        set t [expr {$k * 50e-9}]
+        set decay [expr {$t < 20e-6 ? 1.0 : exp(-($t - 20e-6) / $tau)}]
+        lappend rows [list $t [expr {$fi * (1 - $decay)}] $t [expr {$fq * (1 - 0.5 * $decay)}]]
+    }
+    lassign [run_script detect.tcl [write_rows [file join $::work decay.dat] $rows] 20e-6 4 1.0 30] code output
+    list $code [near [dict get [figures $output] vector_err_pct] 0 1e-6]
 } -result {0 1}
 
 # settling
