@@ -127,6 +127,13 @@ What was tried and not adopted:
   bench keeps 5 ns, and its nine runs (three orders at three corners, 111 us each) are now
   the largest part of CI.
 
+The whole CI run of e96139f, on 8 cores, took 27 min of wall time and 146 min of CPU (145 min
+6 s user and 53 s sys), against 210 min before. It made 57 whole-detector runs, 32 of them in
+the tones bench, and every one passed its sequence check with no time-reversal line. At tt
+it read the figures of the table above to the last digit. The margin to 150 min is small,
+and the model's transistor run and its fault will add to it, so the startup bench is the
+next place to look.
+
 No bench runs an 81-clock transient any more, so the plan's budget for one (120 s at ss)
 stands unmet in ``signoff/pending`` (transient_budget) with its last figure, 235 s. A 33-clock
 record costs about 115 s at tt and 125 s at ss on a loaded machine.

@@ -109,4 +109,48 @@ test simulate-1 {outside a command bench it fails} -body {
     list $code [string match "*SIGNOFF_DIR is not set*" $output]
 } -result {1 1}
 
+# The runner with a stand-in for ngspice that prints a stored log. These cases need the
+# sequencer image that make builds first, and fail without it.
+set sequencer_cases [file join $here cases sequencer]
+
+proc run_runner {log args} {
+    set directory [makeDirectory runner]
+    file copy -force [file join $::here cases decks good.log] [file join $directory header.spice]
+    set channel [open [file join $directory cells.spice] w]
+    puts $channel "* no cells"
+    close $channel
+    set code [catch {exec env PATH=$::sequencer_cases:$::env(PATH) FAKE_LOG=$log \
+                         SIGNOFF_DIR=$directory SIGNOFF_HEADER=[file join $directory header.spice] \
+                         SIGNOFF_NETLIST=[file join $directory cells.spice] \
+                         [info nameofexecutable] [file join $::scripts simulate.tcl] {*}$args \
+                         2>@1} output]
+    list $code $output $directory
+}
+
+test sequencer-1 {a sequencer run gets no switch probes and counts reversal lines} -body {
+    lassign [run_runner [file join $decks reversal.log] -sequencer \
+                 [file join $sequencer_cases seq.sp] cosim] code output directory
+    set deck [cacsync::read_text [file join $directory cosim run.sp]]
+    list $code $output [string match "*sequence.dat*" $deck] [string match "*wrdata seq.dat*" $deck]
+} -cleanup {
+    removeDirectory runner
+} -result {0 {reversal_lines = 2} 0 1}
+
+test sequencer-2 {a sequencer run whose log shows an abort fails} -body {
+    lassign [run_runner [file join $decks aborted.log] -sequencer \
+                 [file join $sequencer_cases seq.sp] cosim] code output
+    list $code [string match "*Timestep too small*" $output]
+} -cleanup {
+    removeDirectory runner
+} -result {1 1}
+
+test sequencer-3 {without -sequencer the same deck is probed and judged} -body {
+    lassign [run_runner [file join $decks reversal.log] \
+                 [file join $sequencer_cases seq.sp] cosim] code output directory
+    set deck [cacsync::read_text [file join $directory cosim run.sp]]
+    list $code [string match "*wrdata sequence.dat*" $deck]
+} -cleanup {
+    removeDirectory runner
+} -result {1 1}
+
 cleanupTests
