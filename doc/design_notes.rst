@@ -426,9 +426,10 @@ Crossings
 ``make crossings`` runs each block's shortest bench once at the crossings of the
 specification's ranges: ss at 85 C (3.0 V), ff at 3.0 V and 85 C, ff at 3.6 V and −20 C,
 and tt transistors with the passives at wcs and at bcs. Every block kept working and every
-row held. Figures below are from that run at eab595b (schematics, mixer_core extracted),
-which is before the integrator got its plate-to-plate loads at 9b14d8f and was not rerun after;
-the clock-driver figures are the worst over the four driver variants.
+row held. Figures below are from the run at 8ad7de3 (schematics, mixer_core extracted), whose
+circuits are those of the last CI run. The first run, at eab595b before the integrator got its
+plate-to-plate loads, gave the same figures to the digits shown. The clock-driver figures are
+the worst over the four driver variants.
 
 ============ ========== ======= ======= ======== ========= ========= ========== ============
 Crossing     ota_settle PM diff PM cm   clkdrv   flip      Y at      YB at      charge_ratio
@@ -451,28 +452,33 @@ Mismatch and input common mode
 
 ``make mismatch`` runs detect and linearity at five fixed seeds at tt (kit MOS, resistor and
 capacitor mismatch), and ``make input-range`` runs detect at tt and ss with the source's
-common mode 0.25 V above and below the VCM pin. Both were run at 9b14d8f (schematics,
-mixer_core extracted).
+common mode 0.25 V above and below the VCM pin. Both were run at 8ad7de3 (schematics,
+mixer_core extracted, 33-clock records with the settled reading). Every run settled as one
+decay, the mismatch samples included.
 
 ======== ============ =========== ==========
 Sample   Vector error Compression Offset
 ======== ============ =========== ==========
-worst    0.578%       0.059%      2.41 mV
-best     0.305%       0.053%      1.32 mV
+1        0.436%       0.057%      1.59 mV
+2        0.478%       0.069%      1.60 mV
+3        0.481%       0.063%      1.64 mV
+4        0.567%       0.068%      2.42 mV
+5        0.298%       0.068%      1.31 mV
 ======== ============ =========== ==========
 
-The offset is the mean of the two low-level runs of the linearity bench, as a magnitude of I
-and Q; the nominal circuit has 0.01 mV.
+The offset is the mean of the two low-level runs of the linearity bench over their last LO
+period, as a magnitude of I and Q. The nominal circuit has 0.05 mV. The first run, at
+9b14d8f with the old windows, gave 0.305% to 0.578%, 0.053% to 0.059% and 1.32 to 2.41 mV.
 
 ================== ============ ============
 Source common mode Vector error Vector error
                    at tt        at ss
 ================== ============ ============
-VCM + 0.25 V       0.490%       0.552%
-VCM − 0.25 V       0.193%       0.290%
+VCM + 0.25 V       0.480%       0.544%
+VCM − 0.25 V       0.183%       0.280%
 ================== ============ ============
 
-Against 0.32% at VCM (tt), the function rows hold across VCM ± 0.25 V. A wider range has not
+Against 0.31% at VCM (tt), the function rows hold across VCM ± 0.25 V. A wider range has not
 been simulated.
 
 Start-up figure taken for a missing prefix
