@@ -71,47 +71,57 @@ Settled reading
 
 The output of each channel settles as one decay. The damped integrator is the only state
 that outlives a clock, so from the first LO period on, the mean over each LO period moves
-toward its final value by the same factor every period. The tt runs below show that factor at
-0.284 to 0.287 in every channel of every input, the reference, both harmonic pairs and the
-linearity pairs alike, and the tones runs at ss show 0.283 to 0.295. The final value is then
-the last period mean plus the rest of that geometric series, so four LO periods from t0
-(33 clocks) give what a long record only approaches. ``cacsync::settled`` takes the last three
-of four period means and fails the run when the step before them does not show the same
-factor (within 0.05), so a run that does not settle as one decay is never extrapolated.
+toward its final value by the same factor every period, 0.285 from the ratio of Cf to
+Cf + Cd. The tt runs below show 0.284 to 0.287 in every channel of every input (the
+reference, both harmonic pairs and the linearity pairs), and the tones runs at ss show 0.283
+to 0.295. The final value is then the last period mean plus the rest of that geometric
+series. ``cacsync::settled`` takes it from three or more period means, and it fails the run
+when any step between them shows a factor outside 0.24 to 0.33, so a run that does not settle
+as that one decay is never extrapolated.
 
 The long runs read both ways show that the settled value is what their own tails head for,
 and that the old windows were not quite there. The detect run of 81 clocks at tt
 (``signoff sim`` at ab31611) reads 0.3233% by the old window (LO periods 6 to 9), 0.3140% from
-its last four periods and 0.3133% from its first four. The tones runs of 60 clocks (inverted pairs) read 59.56
-and 58.18 dB from their first four periods and 59.57 and 58.14 dB from their last four.
+its last four periods and 0.3133% from its first four. The tones runs of 60 clocks
+(inverted pairs) read 59.56 and 58.18 dB from their first four periods and 59.57 and
+58.14 dB from their last four.
 
-Every whole-detector record is now 33 clocks. The tones bench lost a run as well: each
-response is read less one run with no input, in place of an inverted pair per tone, so it
-makes four runs (100, 300 and 500 kHz and none) instead of five. The signal-dependent part
-that an inverted pair would also remove was at most 5 uV at tt, 0.04 dB on a rejection
-figure. Linearity keeps its inverted pairs, because compression is a gain and the pairs take
-the odd part of the response. Its even part at full scale was 12 uV at tt.
+The first period after reset is a little off the decay, and a small slower part remains, so
+fewer periods read a little further from the settled value. Three periods from t0 + 2 clocks
+read I 5e-5 V low on the 81-clock detect run, 0.005% of full scale. The detect, tones and
+supply benches use them (27 clocks). Linearity keeps four periods from t0 (33 clocks),
+because its 0.2 Vpp response is only 0.1 V. A few uV of difference between runs then move
+compression by 0.005%, and three periods read it 0.073% at tt against 0.063% from four.
+
+Each response of tones and linearity is read less one run with no input, in place of an
+inverted pair, which drops the detector's offset and its start from reset. The tones bench
+makes four runs (100, 300 and 500 kHz and none) instead of five, and linearity three instead
+of four. The part of the response that is even in the input, which a pair would also have
+removed, was 12 uV at full scale and at most 5 uV for the harmonics at tt. That is 0.0005%
+on compression and 0.04 dB on a rejection figure.
 
 The same circuit at tt, before and after the cut (runs of ``scripts/simulate.tcl`` with the tt
 header of ``signoff sim``, at ab31611 before the cut and on the working tree of this change
-after it, on 8 cores loaded with 8 runs):
+after it, on 8 cores loaded with 8 to 13 runs):
 
 ================================= ============================== =============== ============
 Figure at tt                      Before                         After           Move
 ================================= ============================== =============== ============
-vector error                      0.3233% (81 clocks)            0.3133%         −0.010% FS
-compression                       0.0535% (48 clocks)            0.0630%         +0.0095% FS
-300 kHz rejection                 59.34 dB (60 clocks)           59.60 dB        +0.26 dB
-500 kHz rejection                 57.96 dB (60 clocks)           58.15 dB        +0.19 dB
-supply current with IREF          333.87 uA (81 clocks)          333.87 uA       0.002 uA
+vector error                      0.3233% (81 clocks)            0.3234%         +0.0001% FS
+compression                       0.0535% (48 clocks)            0.0635%         +0.0100% FS
+300 kHz rejection                 59.34 dB (60 clocks)           59.56 dB        +0.22 dB
+500 kHz rejection                 57.96 dB (60 clocks)           58.23 dB        +0.27 dB
+supply current with IREF          333.87 uA (81 clocks)          333.87 uA       0
 CLK edge to top-plate opening     0.880 ns                       0.880 ns        0
-CPU of one run                    235 to 251 s (60 clocks)       112 to 126 s
+CPU of one run                    235 to 251 s (60 clocks)       97 to 115 s (27 clocks)
 ================================= ============================== =============== ============
 
 Each move is toward the settled value of the long run itself, and inside what a cut may move
 a figure (0.02% of full scale, 0.5 dB). Compression at tt is 0.063%, against 0.008% on the
 first circuits. The Cd switch change and the plate-to-plate loads (Compression at ss,
 Conversion gain with the drawn array) moved it, and the 48-clock window read it 0.01% low.
+At ss, three periods read the vector error 0.412% against 0.396% from four, and the 500 kHz
+rejection 61.0 dB against 62.2 dB.
 
 What was tried and not adopted:
 
@@ -127,16 +137,17 @@ What was tried and not adopted:
   bench keeps 5 ns, and its nine runs (three orders at three corners, 111 us each) are now
   the largest part of CI.
 
-The whole CI run of e96139f, on 8 cores, took 27 min of wall time and 146 min of CPU (145 min
-6 s user and 53 s sys), against 210 min before. It made 57 whole-detector runs, 32 of them in
-the tones bench, and every one passed its sequence check with no time-reversal line. At tt
-it read the figures of the table above to the last digit. The margin to 150 min is small,
-and the model's transistor run and its fault will add to it, so the startup bench is the
-next place to look.
+The first step of this pass (33 clocks everywhere, linearity in pairs) was run whole twice:
+the CI run of e96139f took 27 min of wall time and 146 min of CPU (145 min 6 s user and
+53 s sys), and the same work at f30448c took 31 min and 165 min (163 min 51 s and 58 s),
+against 210 min before. The machine alone moved the CPU time by 13%, so the three-period
+records and the run with no input in linearity were added to leave a margin. Both runs made
+57 whole-detector runs, and every one passed its sequence check with no time-reversal line.
+In the second, the tones bench took 71 min, the startup bench 56 min and linearity 23 min.
 
 No bench runs an 81-clock transient any more, so the plan's budget for one (120 s at ss)
-stands unmet in ``signoff/pending`` (transient_budget) with its last figure, 235 s. A 33-clock
-record costs about 115 s at tt and 125 s at ss on a loaded machine.
+stands unmet in ``signoff/pending`` (transient_budget) with its last figure, 235 s. A 27-clock
+record costs about 100 to 115 s at tt and ss on a loaded machine.
 
 Timestep too small at the first edge out of reset
 -------------------------------------------------

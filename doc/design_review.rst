@@ -127,8 +127,9 @@ A review of the corners, layout and model work added S1 and S2, listed last.
      - A CI budget of 150 min of CPU. Each lever is measured and recorded: step limit,
        tolerances, integration method, clock-driver device count, shorter records for the
        tones and linearity benches, the startup bench's step limit. Adopted: drivers
-       without a complement on the T and D lines, and 33-clock records read as the
-       settled value of the integrator's one decay, with four tones runs in place of five.
+       without a complement on the T and D lines, and 27-clock records (33 for linearity)
+       read as the settled value of the integrator's one decay, each response less a run
+       with no input.
      - Design notes, Cost of verification, with the before and after figures of each
        lever; the CPU and wall time of each landing's ``.ci/run`` in its closing note.
    * - S2

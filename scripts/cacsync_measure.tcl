@@ -210,16 +210,16 @@ proc cacsync::detect_iq {path start periods} {
     return [list [average {*}$i_wave $from $to] [average {*}$q_wave $from $to]]
 }
 
-# The detector settles through the damped integrator's one pole: after the first LO period
-# the mean over each LO period moves toward its final value by the same factor each period
-# (0.28 at every corner, a time constant of 8 us). The settled value is the last mean plus
-# the rest of that geometric series, taken from the last three of four or more period means.
-# The step before them must show the same factor, so a run that does not settle as one decay
-# fails instead of being extrapolated. Steps under settle_floor volts are taken as settled.
+# The detector settles through the damped integrator's one pole: the mean over each LO period
+# moves toward its final value by the same factor every period, 0.285 from the ratio of Cf to
+# Cf + Cd (0.283 to 0.295 measured at every corner and mismatch sample). The settled value is
+# the last mean plus the rest of that geometric series. Every step between the means must
+# show that factor, so a run that does not settle as that one decay fails instead of being
+# extrapolated. Steps under settle_floor volts are taken as settled.
 namespace eval cacsync {
     variable settle_floor 1e-5
-    variable settle_ratio_max 0.6
-    variable settle_ratio_spread 0.05
+    variable settle_ratio_low 0.24
+    variable settle_ratio_high 0.33
 }
 
 proc cacsync::period_means {times values start periods} {
@@ -234,29 +234,30 @@ proc cacsync::period_means {times values start periods} {
 
 proc cacsync::settled {label means} {
     variable settle_floor
-    variable settle_ratio_max
-    variable settle_ratio_spread
-    if {[llength $means] < 4} {
-        fail "$label: [llength $means] LO periods, the settled value needs 4"
+    variable settle_ratio_low
+    variable settle_ratio_high
+    if {[llength $means] < 3} {
+        fail "$label: [llength $means] LO periods, the settled value needs 3"
     }
-    lassign [lrange $means end-3 end] m0 m1 m2 m3
-    set d0 [expr {$m1 - $m0}]
-    set d1 [expr {$m2 - $m1}]
-    set d2 [expr {$m3 - $m2}]
-    if {abs($d2) <= $settle_floor} {
-        return $m3
+    set steps {}
+    foreach a [lrange $means 0 end-1] b [lrange $means 1 end] {
+        lappend steps [expr {$b - $a}]
     }
-    if {abs($d1) <= $settle_floor || abs($d0) <= $settle_floor} {
-        fail "$label: does not settle as one decay (period steps $d0, $d1, $d2)"
+    set last [lindex $steps end]
+    if {abs($last) <= $settle_floor} {
+        return [lindex $means end]
     }
-    set ratio [expr {$d2 / $d1}]
-    set ratio_before [expr {$d1 / $d0}]
-    if {$ratio <= 0.0 || $ratio >= $settle_ratio_max ||
-        abs($ratio - $ratio_before) > $settle_ratio_spread} {
-        fail [format "%s: does not settle as one decay (step ratios %.4g, %.4g)" \
-                  $label $ratio_before $ratio]
+    foreach before [lrange $steps 0 end-1] after [lrange $steps 1 end] {
+        if {abs($before) <= $settle_floor} {
+            fail "$label: does not settle as one decay (period steps [join $steps {, }])"
+        }
+        set ratio [expr {$after / $before}]
+        if {$ratio < $settle_ratio_low || $ratio > $settle_ratio_high} {
+            fail [format "%s: does not settle as one decay (step ratio %.4g, expected %g to %g)" \
+                      $label $ratio $settle_ratio_low $settle_ratio_high]
+        }
     }
-    return [expr {$m3 + $d2 * $ratio / (1.0 - $ratio)}]
+    return [expr {[lindex $means end] + $last * $ratio / (1.0 - $ratio)}]
 }
 
 # Settled I and Q of a file "t I t Q" from PERIODS whole LO periods starting at START, less
@@ -274,28 +275,11 @@ proc cacsync::settled_iq {path start periods {base ""}} {
     return [list [settled "$name I" $i_means] [settled "$name Q" $q_means]]
 }
 
-# Settled I and Q of half the difference of two runs with the input inverted: the part of the
-# response that is odd in the input, with the offset and any even-order part gone.
-proc cacsync::settled_pair_iq {positive negative start periods} {
-    set halves {}
-    foreach path [list $positive $negative] {
-        lassign [read_transient $path 2] i_wave q_wave
-        lappend halves [period_means {*}$i_wave $start $periods] [period_means {*}$q_wave $start $periods]
-    }
-    lassign $halves ip qp in qn
-    set name [file tail [file dirname $positive]]
-    return [list [settled "$name I" [lmap a $ip b $in {expr {0.5 * ($a - $b)}}]] \
-                 [settled "$name Q" [lmap a $qp b $qn {expr {0.5 * ($a - $b)}}]]]
-}
-
-# The detector's own offset: the mean of two runs with the input inverted over the last of
-# PERIODS LO periods from START, as a magnitude.
-proc cacsync::pair_offset {positive negative start periods} {
+# The last LO period's mean of I and Q: the output offset of a run with no input.
+proc cacsync::last_period_iq {path start periods} {
     variable lo_period
     set from [expr {$start + ($periods - 1) * $lo_period}]
-    lassign [detect_iq $positive $from 1] ip qp
-    lassign [detect_iq $negative $from 1] in qn
-    return [expr {hypot(0.5 * ($ip + $in), 0.5 * ($qp + $qn))}]
+    return [detect_iq $path $from 1]
 }
 
 proc cacsync::vector_error_pct {i q amplitude theta_deg} {

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # detect.tcl FILE T_START PERIODS AMPLITUDE THETA_DEG: I/Q vector error of a detector run,
-# from the settled I and Q of PERIODS (at least 4) whole LO periods from T_START
+# from the settled I and Q of PERIODS (at least 3) whole LO periods from T_START
 
 source [file join [file dirname [info script]] cacsync_measure.tcl]
 

@@ -1,10 +1,9 @@
 #!/usr/bin/env tclsh
 # linearity.tcl DIR T_START PERIODS: gain compression at full scale against 0.2 Vpp, and offset
 #
-# Runs fs_p, fs_n (2 Vpp) and lo_p, lo_n (0.2 Vpp), the second of each with the input
-# inverted. Each amplitude is half the pair's difference, the part of the response that is odd
-# in the input, settled from PERIODS (at least 4) whole LO periods from T_START. The offset is
-# the low-level pair's mean over its last LO period.
+# Runs fs (2 Vpp) and lo (0.2 Vpp), each less the run zero with no input; each response is the
+# settled I and Q of PERIODS (at least 3) whole LO periods from T_START. The offset is the
+# zero run's mean over its last LO period.
 
 source [file join [file dirname [info script]] cacsync_measure.tcl]
 
@@ -13,14 +12,13 @@ cacsync::main linearity.tcl {
     lassign $argv directory start periods
     set start [cacsync::number T_START $start]
     set periods [cacsync::whole_number PERIODS $periods]
+    set zero [file join $directory zero detect.dat]
 
     foreach level {fs lo} {
-        lassign [cacsync::settled_pair_iq [file join $directory ${level}_p detect.dat] \
-                     [file join $directory ${level}_n detect.dat] $start $periods] i q
+        lassign [cacsync::settled_iq [file join $directory $level detect.dat] $start $periods $zero] i q
         set amplitude($level) [expr {hypot($i, $q)}]
     }
-    set offset [cacsync::pair_offset [file join $directory lo_p detect.dat] \
-                    [file join $directory lo_n detect.dat] $start $periods]
+    lassign [cacsync::last_period_iq $zero $start $periods] i q
     list compression_pct [cacsync::compression_pct $amplitude(fs) $amplitude(lo)] \
-        offset_mv [expr {1e3 * $offset}]
+        offset_mv [expr {1e3 * hypot($i, $q)}]
 }

@@ -3,7 +3,7 @@
 #
 # Runs ref (100 kHz), h3 (300 kHz) and h5 (500 kHz), each less the run zero with no input,
 # so the detector's own offset and its start from reset drop out. Each response is the
-# settled I and Q of PERIODS (at least 4) whole LO periods from T_START. A tone whose response
+# settled I and Q of PERIODS (at least 3) whole LO periods from T_START. A tone whose response
 # cancels exactly is reported as an error, never as infinite rejection.
 
 source [file join [file dirname [info script]] cacsync_measure.tcl]

@@ -232,19 +232,12 @@ test tones-4 {a missing run with no input fails} -setup {
     removeDirectory tones_no_zero
 } -result {1 {tones.tcl: no such file: *zero/detect.dat}} -match glob
 
-# Inverted pair around a large offset: half the difference is AMPLITUDE at PHASE.
-proc write_pair {directory stem amplitude phase} {
-    set i [expr {$amplitude * cos($phase)}]
-    set q [expr {$amplitude * sin($phase)}]
-    write_iq [run_file $directory ${stem}p] [expr {0.3 + $i}] [expr {-0.2 + $q}]
-    write_iq [run_file $directory ${stem}n] [expr {0.3 - $i}] [expr {-0.2 - $q}]
-}
-
 test linearity-1 {full scale 2% short of ten times the low level} -setup {
     set directory [makeDirectory linearity]
 } -body {
-    write_pair $directory fs_ 0.98 0.5
-    write_pair $directory lo_ 0.1 0.5
+    write_run $directory zero 0.0 0.0
+    write_polar $directory fs 0.98 0.5
+    write_polar $directory lo 0.1 0.5
     lassign [run_script linearity.tcl $directory 20e-6 4] code output
     list $code [near [dict get [figures $output] compression_pct] 2.0 1e-4] \
         [near [dict get [figures $output] offset_mv] [expr {1e3 * hypot(0.3, -0.2)}] 1e-3]
@@ -252,14 +245,14 @@ test linearity-1 {full scale 2% short of ten times the low level} -setup {
     removeDirectory linearity
 } -result {0 1 1}
 
-test linearity-3 {offset of the low-level pair, not of the full-scale one} -setup {
+test linearity-3 {the offset is the run with no input, over its last LO period} -setup {
     set directory [makeDirectory linearity_offset]
 } -body {
-    write_pair $directory fs_ 1.0 0.5
-    set i [expr {0.1 * cos(0.5)}]
-    set q [expr {0.1 * sin(0.5)}]
-    write_iq [run_file $directory lo_p] [expr {-0.01 + $i}] [expr {0.02 + $q}]
-    write_iq [run_file $directory lo_n] [expr {-0.01 - $i}] [expr {0.02 - $q}]
+    write_polar $directory fs 1.0 0.5
+    write_polar $directory lo 0.1 0.5
+    # zero reads -0.01, 0.02 from 20 to 60 us and 0.01, -0.02 after: the last period of
+    # four from 20 us (50 to 60 us) is the first
+    write_iq [run_file $directory zero] -0.01 0.02
     lassign [run_script linearity.tcl $directory 20e-6 4] code output
     list $code [near [dict get [figures $output] offset_mv] [expr {1e3 * hypot(0.01, 0.02)}] 1e-3]
 } -cleanup {
@@ -269,25 +262,24 @@ test linearity-3 {offset of the low-level pair, not of the full-scale one} -setu
 test linearity-2 {expansion reads as a positive percentage too} -setup {
     set directory [makeDirectory linearity_up]
 } -body {
-    write_pair $directory fs_ 1.03 0.5
-    write_pair $directory lo_ 0.1 0.5
+    write_run $directory zero 0.0 0.0
+    write_polar $directory fs 1.03 0.5
+    write_polar $directory lo 0.1 0.5
     lassign [run_script linearity.tcl $directory 20e-6 4] code output
     list $code [near [dict get [figures $output] compression_pct] 3.0 1e-4]
 } -cleanup {
     removeDirectory linearity_up
 } -result {0 1}
 
-test linearity-4 {an even-order part, equal in both runs of a pair, drops out} -setup {
-    set directory [makeDirectory linearity_even]
+test linearity-4 {a missing run with no input fails} -setup {
+    set directory [makeDirectory linearity_no_zero]
 } -body {
-    write_iq [run_file $directory fs_p] [expr {1.0 + 6e-4}] 0.0
-    write_iq [run_file $directory fs_n] [expr {-1.0 + 6e-4}] 0.0
-    write_pair $directory lo_ 0.1 0.0
-    lassign [run_script linearity.tcl $directory 20e-6 4] code output
-    list $code [near [dict get [figures $output] compression_pct] 0.0 1e-6]
+    write_polar $directory fs 1.0 0.5
+    write_polar $directory lo 0.1 0.5
+    run_script linearity.tcl $directory 20e-6 4
 } -cleanup {
-    removeDirectory linearity_even
-} -result {0 1}
+    removeDirectory linearity_no_zero
+} -result {1 {linearity.tcl: no such file: *zero/detect.dat}} -match glob
 
 # settled value
 
@@ -300,13 +292,17 @@ proc geometric {final first ratio count} {
     return $means
 }
 
-test settled-1 {a one-pole decay gives its final value from four periods} -body {
-    near [cacsync::settled x [geometric 1.0583 0.47 0.285 4]] 1.0583 1e-12
+test settled-1 {a one-pole decay gives its final value from three periods} -body {
+    near [cacsync::settled x [geometric 1.0583 0.47 0.285 3]] 1.0583 1e-12
 } -result 1
 
-test settled-2 {the last four of more periods are used} -body {
-    near [cacsync::settled x [list 5.0 {*}[geometric -2e-3 0.05 0.3 5]]] -2e-3 1e-12
+test settled-2 {more periods are checked and the last step extrapolated} -body {
+    near [cacsync::settled x [geometric -2e-3 0.05 0.3 5]] -2e-3 1e-12
 } -result 1
+
+test settled-10 {an early step off the decay fails} -body {
+    cacsync::settled x [list 5.0 {*}[geometric -2e-3 0.05 0.3 4]]
+} -returnCodes error -match glob -result {x: does not settle as one decay (step ratio *, expected 0.24 to 0.33)}
 
 test settled-3 {steps under the floor are taken as settled} -body {
     cacsync::settled x {0.5 0.5000002 0.4999995 0.5000001}
@@ -314,19 +310,23 @@ test settled-3 {steps under the floor are taken as settled} -body {
 
 test settled-4 {a decay whose steps change their ratio fails} -body {
     cacsync::settled h3 {0.0 0.1 0.13 0.131}
-} -returnCodes error -result {h3: does not settle as one decay (step ratios 0.3, 0.03333)}
+} -returnCodes error -result {h3: does not settle as one decay (step ratio 0.03333, expected 0.24 to 0.33)}
 
 test settled-5 {a growing run fails} -body {
     cacsync::settled x [geometric 1.0 0.9 1.2 4]
-} -returnCodes error -match glob -result {x: does not settle as one decay (step ratios 1.2, 1.2)}
+} -returnCodes error -result {x: does not settle as one decay (step ratio 1.2, expected 0.24 to 0.33)}
 
 test settled-6 {a ringing run fails} -body {
     cacsync::settled x [geometric 1.0 0.9 -0.3 4]
 } -returnCodes error -match glob -result {x: does not settle as one decay *}
 
-test settled-7 {three periods are too few} -body {
-    cacsync::settled x {1 2 3}
-} -returnCodes error -result {x: 3 LO periods, the settled value needs 4}
+test settled-7 {two periods are too few} -body {
+    cacsync::settled x {1 2}
+} -returnCodes error -result {x: 2 LO periods, the settled value needs 3}
+
+test settled-11 {a decay faster than the integrator's fails} -body {
+    cacsync::settled x [geometric 1.0 0.5 0.1 3]
+} -returnCodes error -result {x: does not settle as one decay (step ratio 0.1, expected 0.24 to 0.33)}
 
 test settled-8 {a step under the floor before a large one fails} -body {
     cacsync::settled x {1.0 1.0 1.01 1.02}

@@ -62,8 +62,8 @@ worst over the corners (and the five mismatch samples, where the row has them).
 | C2 against C1 top-plate driver skew (own row) | ±0.4 ns | −7 ps | ss | schematic, mixer_core extracted as load |
 | model rows, sequencer bench, reset test and flow | | not built yet | | |
 
-Every whole-detector record is 33 clocks, from which the measurement scripts take the settled
-output of the integrator's one decay (design notes, Cost of verification). All four
+Every whole-detector record is 27 clocks (33 for linearity), from which the measurement
+scripts take the settled output of the integrator's one decay (design notes, Cost of verification). All four
 clock-driver variants meet the driver rows, and all 57 whole-detector runs of that CI run
 passed their switch-sequence check with no time-reversal line. cacsync ended SIGNOFF OPEN
 (everything that failed is pending) and mixer_core SIGNOFF PASS. The three planted faults
