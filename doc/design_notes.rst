@@ -145,6 +145,14 @@ records and the run with no input in linearity were added to leave a margin. Bot
 57 whole-detector runs, and every one passed its sequence check with no time-reversal line.
 In the second, the tones bench took 71 min, the startup bench 56 min and linearity 23 min.
 
+The CI run of 4e40561, with every cut in place, took 29 min of wall time and 145 min of CPU
+(144 min 28 s user and 55 s sys). Its 54 whole-detector runs all passed their sequence check
+with no time-reversal line. The tones bench took 57 min, the startup bench 58 min and
+linearity 18 min (sums of the runs' wall times on a machine running eight at once). Against
+the slower run of f30448c the cuts saved 21 min. The startup bench is now the largest part,
+and the model's transistor run and its fault will add to the total, so the startup bench is
+the next place to look.
+
 No bench runs an 81-clock transient any more, so the plan's budget for one (120 s at ss)
 stands unmet in ``signoff/pending`` (transient_budget) with its last figure, 235 s. A 27-clock
 record costs about 100 to 115 s at tt and ss on a loaded machine.

@@ -33,7 +33,7 @@ start).
 ## Results
 
 Every figure below comes from a whole CI run (`.ci/run`, which calls `signoff run` on both
-configurations) at commit e96139f, on 8 cores. The analog leaf cells are xschem schematics
+configurations) at commit 4e40561, on 8 cores. The analog leaf cells are xschem schematics
 with estimated wire loads, except mixer_core, which is drawn and simulated as its extracted
 layout (capacitance only) in every bench that contains it. Corners are tt (3.3 V, 27 C), ss
 (3.0 V, −20 C) and ff (3.6 V, 85 C), with DVDD at 1.2, 1.08 and 1.32 V. Each figure is the
@@ -41,13 +41,13 @@ worst over the corners (and the five mismatch samples, where the row has them).
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| I/Q vector error, full scale, 30°, tt | ≤ 1% | 0.313% | tt | schematic, mixer_core extracted |
-| I/Q vector error, every corner | ≤ 2% | 0.396% | ss | schematic, mixer_core extracted |
-| 300 kHz rejection | ≥ 40 dB | 59.6 dB | tt | schematic, mixer_core extracted |
+| I/Q vector error, full scale, 30°, tt | ≤ 1% | 0.323% | tt | schematic, mixer_core extracted |
+| I/Q vector error, every corner | ≤ 2% | 0.412% | ss | schematic, mixer_core extracted |
+| 300 kHz rejection | ≥ 40 dB | 59.6 dB | ff | schematic, mixer_core extracted |
 | 500 kHz rejection | ≥ 40 dB | 58.2 dB | tt | schematic, mixer_core extracted |
-| 300 kHz rejection, five mismatch samples | ≥ 40 dB | 57.8 dB | tt, sample 1 | schematic, mixer_core extracted |
-| 500 kHz rejection, five mismatch samples | ≥ 40 dB | 57.7 dB | tt, sample 1 | schematic, mixer_core extracted |
-| compression, 2 Vpp against 0.2 Vpp, θ = 0 | ≤ 0.2% | 0.068% | ss | schematic, mixer_core extracted |
+| 300 kHz rejection, five mismatch samples | ≥ 40 dB | 57.7 dB | tt, sample 1 | schematic, mixer_core extracted |
+| 500 kHz rejection, five mismatch samples | ≥ 40 dB | 57.6 dB | tt, sample 1 | schematic, mixer_core extracted |
+| compression, 2 Vpp against 0.2 Vpp, θ = 0 | ≤ 0.2% | 0.066% | ss | schematic, mixer_core extracted |
 | OTA settling to 0.05% | ≤ 500 ns | 119 ns | ff | schematic, mixer_core extracted |
 | differential loop phase margin | ≥ 60° | 79.9° | ss | schematic, mixer_core extracted |
 | common-mode loop phase margin | ≥ 60° | 94.8° | ff | schematic, mixer_core extracted |
@@ -64,15 +64,16 @@ worst over the corners (and the five mismatch samples, where the row has them).
 
 Every whole-detector record is 27 clocks (33 for linearity), from which the measurement
 scripts take the settled output of the integrator's one decay (design notes, Cost of verification). All four
-clock-driver variants meet the driver rows, and all 57 whole-detector runs of that CI run
+clock-driver variants meet the driver rows, and all 54 whole-detector runs of that CI run
 passed their switch-sequence check with no time-reversal line. cacsync ended SIGNOFF OPEN
 (everything that failed is pending) and mixer_core SIGNOFF PASS. The three planted faults
 (OTA tail, C2 top-plate strap, dump switch drawn unflipped) were caught. Outside CI, the
 crossings of the ranges, five mismatch samples of the vector error and compression, and a
 source common mode 0.25 V off VCM are in the design notes, with the runs that made them.
 
-That CI run took 27 min of wall time and 146 min of CPU (user and sys) on 8 cores, inside the
-plan's 150 min. The startup bench's nine runs and the tones bench's 32 are most of it. Rows
+That CI run took 29 min of wall time and 145 min of CPU (user and sys) on 8 cores, inside the
+plan's 150 min with little margin, since the same machine has read 13% apart on the same work.
+The startup bench's nine runs and the tones bench's 32 are most of it. Rows
 that are not met yet, and parts that are not built yet, are listed in `signoff/pending`,
 which CI prints.
 
