@@ -3,7 +3,7 @@
 * timing: CLK rises at (k + 1/2)*tclk, RST_N is released mid-tick at nrst*tclk,
 * E0 = (nrst + 1/2)*tclk and the slot-0 sampling instant is t0 = E0 + 14 ticks;
 * the run ends nslots sample clocks after E0
-* 27 sample clocks hold three whole LO periods from t0 + 2 clocks (t0 + 32 us < E0 + 27 clocks),
+* 27 sample clocks hold three whole LO periods from t0 + 2 clocks (t0 + 32.5 us < E0 + 27 clocks),
 * from which the measurement scripts take the settled output (cacsync_measure.tcl, settled)
 .param fclk=12.8meg tclk={1/fclk} nrst=26 tick0=14
 .param rst_release={nrst*tclk} te0={(nrst+0.5)*tclk} t0={te0+tick0*tclk}

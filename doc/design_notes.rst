@@ -71,8 +71,8 @@ Settled reading
 
 The output of each channel settles as one decay. The damped integrator is the only state
 that outlives a clock, so from the first LO period on, the mean over each LO period moves
-toward its final value by the same factor every period, 0.285 from the ratio of Cf to
-Cf + Cd. The tt runs below show 0.284 to 0.287 in every channel of every input (the
+toward its final value by the same factor every period, 0.285 for the 20 kHz pole over one
+10 us LO period. The tt runs below show 0.284 to 0.287 in every channel of every input (the
 reference, both harmonic pairs and the linearity pairs), and the tones runs at ss show 0.283
 to 0.295. The final value is then the last period mean plus the rest of that geometric
 series. ``cacsync::settled`` takes it from three or more period means, and it fails the run

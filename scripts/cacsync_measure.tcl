@@ -211,8 +211,8 @@ proc cacsync::detect_iq {path start periods} {
 }
 
 # The detector settles through the damped integrator's one pole: the mean over each LO period
-# moves toward its final value by the same factor every period, 0.285 from the ratio of Cf to
-# Cf + Cd (0.283 to 0.295 measured at every corner and mismatch sample). The settled value is
+# moves toward its final value by the same factor every period, 0.285 for a 20 kHz pole over
+# one 10 us LO period (0.283 to 0.295 measured at tt and ss). The settled value is
 # the last mean plus the rest of that geometric series. Every step between the means must
 # show that factor, so a run that does not settle as that one decay fails instead of being
 # extrapolated. Steps under settle_floor volts are taken as settled.
