@@ -26,7 +26,8 @@ proc cacsync::environment {name} {
 
 # Inlines every .include of PATH, each relative to the file that names it, and drops the
 # title line of the top deck. A path that starts with a variable ($PDK_ROOT) is left to
-# ngspice, which expands it.
+# ngspice, which expands it. Corner libraries and the cells' own netlists under build/ are
+# dropped, because the header and the bench's netlist give them at the run's corner.
 proc cacsync::expand_deck {path {depth 0}} {
     if {$depth > 8} {
         fail "includes nested too deep at $path"
@@ -39,6 +40,9 @@ proc cacsync::expand_deck {path {depth 0}} {
     foreach line $lines {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]
                 && [string index $name 0] ne "\$"} {
+            if {[regexp {(^|/)build/(xschem|extracted)/[^/]+\.spice$} $name]} {
+                continue
+            }
             if {[file pathtype $name] ne "absolute"} {
                 set name [file join [file dirname $path] $name]
             }

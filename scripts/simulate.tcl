@@ -1,17 +1,18 @@
 #!/usr/bin/env tclsh
-# simulate.tcl [-sequencer] DECK RUN [NAME=VALUE ...]: one whole-detector run of DECK in
-# $SIGNOFF_DIR/RUN. -sequencer runs a deck of the sequencer alone, whose lines
-# scripts/seq_check.tcl checks instead of the switch-sequence check.
+# simulate.tcl [-sequencer|-block] DECK RUN [NAME=VALUE ...]: one whole-detector run of DECK
+# in $SIGNOFF_DIR/RUN. -sequencer runs a deck of the sequencer alone, whose lines
+# scripts/seq_check.tcl checks instead of the switch-sequence check, and -block a deck of
+# blocks without the sequencer, which has no switch sequence to check.
 
 source [file join [file dirname [info script]] cacsync_runs.tcl]
 
 cacsync::main simulate.tcl {
-    set sequencer_only [expr {[lindex $argv 0] eq "-sequencer"}]
+    set sequencer_only [expr {[lindex $argv 0] in {-sequencer -block}}]
     if {$sequencer_only} {
         set argv [lrange $argv 1 end]
     }
     if {[llength $argv] < 2} {
-        cacsync::fail "usage: simulate.tcl \[-sequencer\] DECK RUN \[NAME=VALUE ...\]"
+        cacsync::fail "usage: simulate.tcl \[-sequencer|-block\] DECK RUN \[NAME=VALUE ...\]"
     }
     set arguments [lassign $argv deck run]
     if {![regexp {^[A-Za-z0-9_]+$} $run]} {
