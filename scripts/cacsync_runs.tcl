@@ -170,3 +170,75 @@ proc cacsync::judge_run {directory} {
     return [list reversal_lines $reversals \
                  clk_to_sample_ns [expr {1e9 * [dict get $result clk_to_sample]}]]
 }
+
+# Icarus testbenches
+
+# Runs COMMAND (a list) with its output in LOG. A non-zero exit or a kill fails, with the
+# last lines of the log.
+proc cacsync::run_logged {log command} {
+    if {[catch {exec {*}$command < /dev/null > $log 2>@1} message options]} {
+        set tail ""
+        if {[file isfile $log]} {
+            set tail [join [lrange [split [string trim [read_text $log]] \n] end-4 end] "\n  "]
+        }
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set message "exit [lindex $code 2]"
+        }
+        fail "[file tail [lindex $command 0]] failed ($message), see $log:\n  $tail"
+    }
+}
+
+# The result lines ("result NAME = COUNT") of a testbench log TEXT, as a dict. Every name
+# in NAMES must come exactly once and no other, and a line that Icarus marks as an error
+# fails the run.
+proc cacsync::bench_results {text names path} {
+    set results {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[regexp {^\s*(ERROR|FATAL|Error|error|Fatal)\M} $line]} {
+            fail "$path: line $line_number: $line"
+        }
+        if {![regexp {^\s*result\M} $line]} {
+            continue
+        }
+        if {![regexp {^result ([a-z_]+) = (0|[1-9][0-9]{0,8})$} $line -> name value]} {
+            fail "$path: line $line_number: unparsed result '$line'"
+        }
+        if {$name ni $names} {
+            fail "$path: line $line_number: unexpected result $name"
+        }
+        if {[dict exists $results $name]} {
+            fail "$path: line $line_number: $name given twice"
+        }
+        dict set results $name $value
+    }
+    foreach name $names {
+        if {![dict exists $results $name]} {
+            fail "$path: no result $name"
+        }
+    }
+    return $results
+}
+
+# Compiles SOURCES (relative to the project's root) with top TOP into DIRECTORY, runs it with
+# PLUSARGS and returns the results NAMES. The bench's own messages go to stderr.
+proc cacsync::icarus_bench {directory top sources plusargs names} {
+    variable root
+    set image [file join $directory $top.vvp]
+    set sources [lmap source $sources {file join $root $source}]
+    file delete $image
+    run_logged [file join $directory $top.build.log] [list iverilog -g2012 -o $image -s $top {*}$sources]
+
+    set log [file join $directory $top.log]
+    run_logged $log [list vvp -N $image {*}$plusargs]
+    set text [read_text $log]
+    set results [bench_results $text $names $log]
+    foreach line [split $text \n] {
+        if {[string match "*_tb: *" $line]} {
+            puts stderr $line
+        }
+    }
+    return $results
+}
