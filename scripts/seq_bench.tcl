@@ -15,8 +15,11 @@ cacsync::main seq_bench.tcl {
     }
     file mkdir $directory
 
+    # the model's ideal table, without noise
+    set parameters [file join $cacsync::root tests cases model ideal.params]
     set sequence [cacsync::icarus_bench $directory cacsync_seq_tb \
-        {tb/cacsync_seq_tb.sv rtl/cacsync_seq.sv} {} {failures checked_clocks}]
+        {tb/cacsync_seq_tb.sv rtl/cacsync_seq.sv model/cacsync_model.sv} \
+        [list +cacsync_params=$parameters +cacsync_noise=0] {failures checked_clocks}]
     set reset [cacsync::icarus_bench $directory cacsync_reset_tb \
         {tb/cacsync_reset_tb.sv rtl/cacsync_seq.sv} {} {failures unknown_outputs resets timed_starts}]
 

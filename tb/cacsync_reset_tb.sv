@@ -59,10 +59,10 @@ module cacsync_reset_tb;
             if ($isunknown(ph[line]))
                 unknown++;
         if (unknown > 0 && unknown_outputs < SHOWN)
-            $display("reset_tb: %0d unknown lines %s at %0t ps", unknown, when, $time);
+            $display("reset_tb: %0d unknown lines %s at %0d ps", unknown, when, $time);
         unknown_outputs += unknown;
         if (in_reset && ph !== RESET_LINES)
-            failure($sformatf("lines %b %s at %0t ps, expected %b", ph, when, $time, RESET_LINES));
+            failure($sformatf("lines %b %s at %0d ps, expected %b", ph, when, $time, RESET_LINES));
     endtask
 
     // Start from reset: E0 is the first rising edge that sees RST_N high, and TI1 and TQ1
@@ -87,10 +87,10 @@ module cacsync_reset_tb;
             timing = 1'b0;
             timed_starts++;
             if ($time != e0 + 14 * TICK)
-                failure($sformatf("TI1 opens %0t ps after E0 at %0t ps, expected 14 ticks",
+                failure($sformatf("TI1 opens %0d ps after E0 at %0d ps, expected 14 ticks",
                                   $time - e0, e0));
             if (ph[TQ1] !== 1'b0)
-                failure($sformatf("TQ1 does not open with TI1 at %0t ps", $time));
+                failure($sformatf("TQ1 does not open with TI1 at %0d ps", $time));
         end
 
     int hold, run, offset;

@@ -1,4 +1,4 @@
-// Self-checking testbench of cacsync_seq
+// Self-checking testbench of cacsync_seq, with the real-number model at a known input
 
 `timescale 1ps / 1ps
 
@@ -8,6 +8,15 @@ module cacsync_seq_tb;
     localparam int SLOTS = 1024;
     localparam int RESET_TICKS = 13;
     localparam int SHOWN = 20;
+
+    // model input and its reading, whole LO periods after the output has settled
+    localparam real AMPLITUDE = 1.0;
+    localparam real THETA = 30.0;
+    localparam real FREQUENCY = 100e3;
+    localparam int  INPUT_STEP = 2500;
+    localparam int  READ_FROM = 104;
+    localparam int  READ_CLOCKS = 32;
+    localparam real TOLERANCE = 5e-4;
 
     // line numbers in ph
     localparam int SI1P = 0, SI1N = 1, TI1 = 2, DI1 = 3;
@@ -19,11 +28,20 @@ module cacsync_seq_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic [20:0] ph;
+    real         vin = 0.0;
+    real         outi, outq;
 
     cacsync_seq sequencer (
         .clk  (clk),
         .rst_n(rst_n),
         .ph   (ph)
+    );
+
+    cacsync_model model (
+        .ph  (ph),
+        .vin (vin),
+        .outi(outi),
+        .outq(outq)
     );
 
     // 78125 ps is odd, so the low half gets the extra picosecond. Falling edges then lie on
@@ -209,7 +227,7 @@ module cacsync_seq_tb;
 
     always @(ph)
         if (rst_n && $time != rising)
-            failure($sformatf("lines change at %0t ps, between clock edges", $time));
+            failure($sformatf("lines change at %0d ps, between clock edges", $time));
 
     // First sampling instant
 
@@ -226,6 +244,38 @@ module cacsync_seq_tb;
             if (ph[TQ1] !== 1'b0)
                 failure("TQ1 does not open with TI1");
         end
+
+    // Model input
+
+    // E0 is the first rising edge after the release, and t0 comes 14 ticks later
+    localparam int FIRST_EDGE = RESET_TICKS * TICK + 39063;
+    localparam int T0 = FIRST_EDGE + 14 * TICK;
+    localparam real PI = 3.14159265358979;
+
+    always begin
+        vin = AMPLITUDE * $cos(2.0 * PI * FREQUENCY * ($realtime - T0) * 1e-12 + THETA * PI / 180.0);
+        #INPUT_STEP;
+    end
+
+    // Outputs step once per slot, so their means over whole LO periods are the means of
+    // their values in the middle of every tick.
+    real sum_i = 0.0, sum_q = 0.0;
+
+    task automatic check_model;
+        real g0, i, q, i_expected, q_expected;
+
+        g0 = (34.0 + 24.0 * $sqrt(2.0)) / 64.0;
+        i = sum_i / (16 * READ_CLOCKS);
+        q = sum_q / (16 * READ_CLOCKS);
+        i_expected = g0 * AMPLITUDE * $cos(THETA * PI / 180.0);
+        q_expected = g0 * AMPLITUDE * $sin(THETA * PI / 180.0);
+        $display("seq_tb: model I %.6f V, Q %.6f V, expected %.6f V and %.6f V", i, q,
+                 i_expected, q_expected);
+        if ($abs(i - i_expected) > TOLERANCE * g0 * AMPLITUDE)
+            failure($sformatf("model I is %.6f V, expected %.6f V", i, i_expected));
+        if ($abs(q - q_expected) > TOLERANCE * g0 * AMPLITUDE)
+            failure($sformatf("model Q is %.6f V, expected %.6f V", q, q_expected));
+    endtask
 
     // Main sequence, read in the middle of every tick
 
@@ -250,20 +300,25 @@ module cacsync_seq_tb;
                 check_offset(n, lines);
             if (n >= 0 && n % 16 == 15)
                 checked_clocks++;
+            if (n >= 16 * READ_FROM && n < 16 * (READ_FROM + READ_CLOCKS)) begin
+                sum_i += outi;
+                sum_q += outq;
+            end
             earlier = previous;
             previous = lines;
 
-            // release in the middle of the tick before E0
+            // release a quarter tick before E0
             if (n == -1) begin
                 #(TICK / 4);
                 rst_n = 1'b1;
             end
         end
 
-        if (e0 != RESET_TICKS * TICK + 39063)
-            failure($sformatf("E0 at %0t ps", e0));
+        check_model();
+        if (e0 != FIRST_EDGE)
+            failure($sformatf("E0 at %0d ps", e0));
         if (top_plate_fall != e0 + 14 * TICK)
-            failure($sformatf("TI1 first opens %0t ps after E0, expected 14 ticks", top_plate_fall - e0));
+            failure($sformatf("TI1 first opens %0d ps after E0, expected 14 ticks", top_plate_fall - e0));
 
         $display("result failures = %0d", failures);
         $display("result checked_clocks = %0d", checked_clocks);
