@@ -17,7 +17,7 @@ BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 
 CONFIGS := signoff/cacsync.toml signoff/mixer_core.toml
 
-.PHONY: all netlists rtl bench-inputs layout extract layout-png detect test tcltest seq-check signoff clean
+.PHONY: all netlists rtl bench-inputs layout extract layout-png detect test tcltest seq-check seq-bench signoff clean
 .PHONY: crossings mismatch input-range
 
 all: netlists rtl bench-inputs layout extract
@@ -87,6 +87,10 @@ seq-check: all
 	tclsh scripts/seq_check.tcl $(SEQ_DIR)/cosim/seq.dat > $(SEQ_DIR)/figures.txt
 	@cat $(SEQ_DIR)/figures.txt
 	@grep -qx 'seq_errors = 0' $(SEQ_DIR)/figures.txt || { echo 'sequencer check failed'; exit 1; }
+
+# the sequencer's Icarus testbench and reset test, as the signoff bench seq runs them
+seq-bench:
+	tclsh scripts/seq_bench.tcl $(CURDIR)/build/seq_bench
 
 tcltest:
 	tclsh tests/all.tcl

@@ -168,15 +168,69 @@ is covered), and times the first fall of TI1. The bench has no transistors, so i
 with DVDD at 1.2 V. ``make test`` runs it and fails on any error. These figures are from
 that run:
 
-============== ================================================= ======
-Figure         Meaning                                           Value
-============== ================================================= ======
-seq_errors     mismatches and gap violations                     0
-checked_ticks  ticks compared, reset ticks included              275
+============== ================================================== ======
+Figure         Meaning                                            Value
+============== ================================================== ======
+seq_errors     mismatches and gap violations                      0
+checked_ticks  ticks compared, reset ticks included               275
 sampling_tick  first TI1 fall after E0, in ticks, through bridges 14.001
-============== ================================================= ======
+============== ================================================== ======
 
 The whole-detector benches read CLK and RST_N from an event file through d_source
 (``scripts/clock_source.tcl``, built by ``make bench-inputs``) instead of d_osc, because
-d_osc bounds the analog time step. The self-checking bench around the model, the reset test
-and the flow are not built yet and stand in ``signoff/pending``.
+d_osc bounds the analog time step. The flow is not built yet and stands in
+``signoff/pending``.
+
+Testbench and reset test
+------------------------
+
+The command bench ``seq`` (``scripts/seq_bench.tcl``, or ``make seq-bench`` outside
+signoff) compiles two Icarus testbenches with the RTL and runs them. The runner fails on a
+compile error, a non-zero exit, a line that Icarus marks as an error, or a result line that
+is missing, repeated or not a plain count, so a broken run never reads as zero failures.
+
+``tb/cacsync_seq_tb.sv`` holds the schedule of this page as its own table of weights in
+seventeenths and compares all 21 lines with it in the middle of every tick, through 13 ticks
+of reset and 1024 sample clocks after E0. Apart from the table, it checks from the lines
+alone that every pair under Operation keeps its one-tick gap, that each T line opens
+exactly one tick before its S line, that the Q weight of every slot (its sign when sampled,
+zero or not when dumped) is the I weight two slots later, that no D2 line is high in the
+first slot, that the lines change only on rising CLK edges, and that TI1 and TQ1 first
+open 14 ticks after E0.
+
+The same bench drives the real-number model (``model/cacsync_model.sv``) from the
+sequencer's lines with vin = 1 V cos(2 pi 100 kHz (t - t0) + 30 deg), updated every 2.5 ns.
+I and Q are averaged over the four LO periods from clock 104, when the 20 kHz pole has
+settled, and each must lie within 0.05% of G0 A of G0 A cos(30 deg) and G0 A sin(30 deg).
+The model runs on its ideal table with its noise off (``+cacsync_noise=0``), because the
+check is of gain and phase. In a run by hand with the noise on (seed 1), Q came out 0.03% of
+G0 A low, more than half the tolerance.
+
+``tb/cacsync_reset_tb.sv`` asserts RST_N 64 times, with times drawn by ``$random`` from
+seed 1. The flip-flops start unknown with CLK running. Each assertion follows a run of random
+length and falls at a random point of its tick, so it lands anywhere in a slot, and every
+eighth one falls exactly on a rising CLK edge. RST_N is held for 1 to 8 ticks and released at
+a random point at least 5 ns from a rising CLK edge, which stands for the flip-flops'
+recovery and removal window (see Reset and start). The test counts every unknown (x or z)
+line 1 ps after each assertion and each release and in the middle of every later tick. In
+reset it also checks every line against its reset level, and for every start that runs long
+enough it checks that TI1 and TQ1 open exactly 14 ticks after E0. The test fails if fewer
+than half of the starts get that far.
+
+These figures are from ``signoff sim signoff/cacsync.toml seq --corner tt`` on the RTL in
+Icarus, with I and Q from the model:
+
+================ ================================================= ==========
+Figure           Meaning                                           Value
+================ ================================================= ==========
+failures         schedule, rule, model and reset mismatches        0
+checked_clocks   sample clocks compared line by line               1024
+unknown_outputs  unknown lines after RST_N falls or rises          0
+model I          settled mean, expected 0.919355 V                 0.919356 V
+model Q          settled mean, expected 0.530790 V                 0.530790 V
+starts timed     reset releases followed to the sampling instant   46 of 64
+================ ================================================= ==========
+
+One run of the bench takes about 4 s of CPU. The planted fault
+``tests/faults/seq_q_offset.patch`` gives channel Q the I weights one slot later instead of
+two. Applied by hand to a copy of the tree, it gave failures = 23552 in the same bench.
