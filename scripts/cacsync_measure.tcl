@@ -310,8 +310,8 @@ proc cacsync::compression_pct {full_scale low} {
 
 # Settling
 
-# Time from START of the last entry into the 0.05% band around v(STOP).
-proc cacsync::settle_time {times values start stop} {
+# Time from START of the last entry into the band of FRACTION of the step around v(STOP).
+proc cacsync::settle_time {times values start stop {fraction 5e-4}} {
     check_window $times $start $stop
     set v_start [value_at $times $values $start]
     set v_final [value_at $times $values $stop]
@@ -319,7 +319,7 @@ proc cacsync::settle_time {times values start stop} {
     if {$step == 0.0} {
         fail "no step between $start and $stop"
     }
-    set band [expr {5e-4 * abs($step)}]
+    set band [expr {$fraction * abs($step)}]
 
     # window points, interpolated at both ends
     set ts [list $start]
@@ -357,6 +357,70 @@ proc cacsync::settle_time {times values start stop} {
         set t_entry [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
     }
     return [expr {$t_entry - $start}]
+}
+
+# Output slew and small-signal time constant of the step between START and STOP: the
+# steepest slope, and the time between the last entries into the 1% and the 0.05% bands
+# over ln 20, which is one time constant of an exponential tail.
+proc cacsync::settling_constants {times values start stop} {
+    set from [expr {[locate $times $start] + 1}]
+    set slew 0.0
+    for {set k $from} {$k < [llength $times] && [lindex $times $k] <= $stop} {incr k} {
+        set dt [expr {[lindex $times $k] - [lindex $times $k-1]}]
+        if {$dt > 0.0} {
+            set slope [expr {abs([lindex $values $k] - [lindex $values $k-1]) / $dt}]
+            set slew [expr {max($slew, $slope)}]
+        }
+    }
+    set tail [expr {[settle_time $times $values $start $stop 5e-4] -
+                    [settle_time $times $values $start $stop 1e-2]}]
+    if {$slew <= 0.0 || $tail <= 0.0} {
+        fail "no settling tail between $start and $stop"
+    }
+    return [list $slew [expr {$tail / log(20.0)}]]
+}
+
+# Spectra of a record of equally spaced values
+
+# Amplitude of the component with BIN whole cycles over the record.
+proc cacsync::dft_amplitude {values bin} {
+    set count [llength $values]
+    if {$count < 2 * $bin + 1} {
+        fail "$count values are too few for bin $bin"
+    }
+    set step [expr {2.0 * acos(-1.0) * $bin / $count}]
+    set re 0.0
+    set im 0.0
+    set n 0
+    foreach value $values {
+        set re [expr {$re + $value * cos($step * $n)}]
+        set im [expr {$im - $value * sin($step * $n)}]
+        incr n
+    }
+    return [expr {2.0 * hypot($re, $im) / $count}]
+}
+
+# The rms about their mean of the means of consecutive blocks of SIZE values. A block mean
+# over a time T passes white noise in an equivalent band of 1/(2T).
+proc cacsync::block_rms {values size} {
+    set blocks [expr {[llength $values] / $size}]
+    if {$blocks < 2 || [llength $values] % $size != 0} {
+        fail "[llength $values] values do not make whole blocks of $size, two or more"
+    }
+    set means {}
+    for {set k 0} {$k < $blocks} {incr k} {
+        set sum 0.0
+        foreach value [lrange $values [expr {$k * $size}] [expr {($k + 1) * $size - 1}]] {
+            set sum [expr {$sum + $value}]
+        }
+        lappend means [expr {$sum / $size}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$means] / $blocks}]
+    set square 0.0
+    foreach value $means {
+        set square [expr {$square + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($square / $blocks)}]
 }
 
 # Loop-gain phase margin

@@ -43,6 +43,7 @@ module cacsync_model_tb;
         end
         t0 = (NRST + 0.5 + TICK0) * TICK;
         t_end = (NRST + 0.5 + 16.0 * clocks) * TICK;
+        $display("t0 = %.12e", t0 * 1e-12);
     end
 
     // clock and reset
