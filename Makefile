@@ -17,7 +17,7 @@ BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 
 CONFIGS := signoff/cacsync.toml signoff/mixer_core.toml
 
-.PHONY: all netlists rtl bench-inputs layout extract layout-png detect test tcltest seq-check signoff clean
+.PHONY: all netlists rtl bench-inputs layout extract layout-png flow flow-png detect test tcltest seq-check signoff clean
 .PHONY: crossings mismatch input-range
 
 all: netlists rtl bench-inputs layout extract
@@ -71,6 +71,19 @@ build/extracted/mixer_core.spice: layout/extract.tcl build/layout/mixer_core.gds
 
 layout-png: build/layout/mixer_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/mixer_core_layout.png
+
+# sequencer through the stock OpenROAD flow; the run stays in build/flow
+FLOW_RUN := build/flow
+FLOW_GDS := $(FLOW_RUN)/results/ihp-sg13g2/cacsync_seq/base/6_final.gds
+
+flow:
+	bash flow/run.sh $(FLOW_RUN)
+
+$(FLOW_GDS): rtl/cacsync_seq.sv $(wildcard flow/*)
+	bash flow/run.sh $(FLOW_RUN)
+
+flow-png: $(FLOW_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/cacsync_seq_layout.png 600
 
 # one detect run at the typical corner
 detect: all

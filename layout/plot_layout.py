@@ -1,4 +1,4 @@
-# Generates doc/mixer_core_layout.png from build/layout/mixer_core.gds (make layout-png).
+# Draws a GDS into a PNG for the docs (make layout-png, make flow-png). Usage: GDS PNG [WIDTH_PX]
 import os
 import sys
 
@@ -6,7 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-width = 1000
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1000
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
