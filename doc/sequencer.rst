@@ -178,5 +178,100 @@ sampling_tick  first TI1 fall after E0, in ticks, through bridges 14.001
 
 The whole-detector benches read CLK and RST_N from an event file through d_source
 (``scripts/clock_source.tcl``, built by ``make bench-inputs``) instead of d_osc, because
-d_osc bounds the analog time step. The self-checking bench around the model, the reset test
-and the flow are not built yet and stand in ``signoff/pending``.
+d_osc bounds the analog time step. The self-checking bench around the model and the reset
+test are not built yet and stand in ``signoff/pending``.
+
+Place and route
+---------------
+
+The sequencer is placed and routed by the kit's stock OpenROAD-flow-scripts for ihp-sg13g2,
+with ``flow/config.mk`` and ``flow/cacsync_seq.sdc``. ``flow/run.sh RUN_DIR`` runs the whole
+flow into RUN_DIR and then opens the final database again in OpenROAD, with its extracted
+SPEF and the same SDC, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty. It
+prints the figures below and exits non-zero when the flow fails or any figure is missing.
+The signoff bench ``flow`` runs it in its own folder, once and with no analog corner, and
+``make flow`` runs it into ``build/flow``. One run takes about a minute on two cores.
+
+.. image:: cacsync_seq_layout.png
+   :alt: routed cacsync_seq inside the platform's power rings
+
+The picture is drawn from the routed GDS by ``make flow-png`` (``layout/plot_layout.py``).
+Yosys reads the RTL through its slang frontend and turns its 29 registers into 27
+flip-flops. Two pairs of lines are equal in every slot, TI2 with TQ2 and DI2 with DQ2,
+because bank 2 only ever dumps samples of weight 12/17 in both channels. Each pair shares
+one flip-flop and leaves through two output buffers. The core is 73.6 um square and 48% full, and the platform's power rings
+on TopMetal1 and TopMetal2 make the die 110.9 um square. The settings that differ from the
+platform's defaults are these:
+
+=================== ============================ =============================================
+Setting             Value                        Reason
+=================== ============================ =============================================
+CORNERS             slow fast                    repair at both Liberty corners, not one
+HOLD_SLACK_MARGIN   0.1 ns                       hold repair with some room at the fast corner
+CTS_CLUSTER_SIZE    8                            Liberty's fanout limit of 8 binds the tree too
+CTS_BUF_DISTANCE    100 um                       the root needs it under the same limit
+CTS_BUF_LIST        sg13g2_buf_8, sg13g2_buf_16  a buf_4 tree took 0.43 ns at the slow corner
+MAKE_TRACKS         0.48 um by 0.42 um           tracks on the cells' grid, Metal1 to Metal5
+FASTROUTE_TCL       layer adjustment 0.3         global routing capacity on Metal2 to Metal5
+FILL_CELLS          sg13g2_fill_1, sg13g2_fill_2 no decap cells, see below
+OR_SEED, NUM_CORES  7, 2                         a repeatable route on two cores
+=================== ============================ =============================================
+
+The stock flow places the fillers after detailed routing, so the router never sees them.
+The decap cells carry Metal1 of their own and are left out for that reason.
+
+Constraints
+~~~~~~~~~~~
+
+CLK has a period of 78.125 ns and 0.05 ns of uncertainty, and both inputs get the 0.2 ns
+edges of the bench bridges. A 5% derate (0.95 early, 1.05 late, on cells and wires) is part
+of the SDC, so the flow repairs with it and the slacks below include it.
+
+RST_N is the input that needs care. The benches change RST_N on a falling CLK edge, so its
+release comes 39 ns before E0, the rising edge that counts. The SDC gives it an input delay of 0
+against the falling edge of clk. OpenSTA then checks the release at every
+flip-flop's RESET_B: recovery against E0 and removal against the rising edge before it, each
+with about half a period to spare. Without the input delay OpenSTA would leave both checks
+out. A chip that releases RST_N from its own logic must do it on the falling CLK edge too,
+or the SDC must change with it. The assertion of RST_N is asynchronous and is not timed.
+
+Each phase line drives one clkdrv input through its wire. The level shifter takes charge
+from the line when it flips. An ngspice run of the clkdrv schematic outside CI (an ideal
+0.2 ns step at A, the charge over the next 6 ns divided by DVDD) puts it at 35 to 44 fF on a
+rising edge and 90 to 99 fF on a falling one, over tt, ss and ff. The SDC loads every line with
+0.1 pF, the falling edge's figure, and no wire, since the top level is not drawn. The plan
+gives the clock drivers 4 ns of the 5 ns from the CLK edge to the top-plate switch opening,
+and the rest to the sequencer, so the output delay requires each line to cross mid-swing
+within 1 ns of the CLK edge at the port (-max of 77.125 ns, -min of 0).
+
+Results
+~~~~~~~
+
+These figures come from ``signoff sim signoff/cacsync.toml flow --corner tt`` at commit
+1a70b40, on the routed layout with OpenRCX parasitics. The platform has one set of
+extraction rules, so the same SPEF serves both corners and the 5% derate stands for the
+spread of the wires too.
+
+===================== ======== ====================================================
+Figure                Value    Worst case
+===================== ======== ====================================================
+route_violations      0        detailed-route plus antenna violations
+setup_slack_ns        0.067    slow, CLK to ph[9], recovery included
+hold_slack_ns         0.142    fast, count[3] to ph[19], removal included
+recovery_slack_ns     38.293   slow, RST_N to RESET_B
+removal_slack_ns      39.067   fast, RST_N to RESET_B
+===================== ======== ====================================================
+
+The setup slack is all in the output paths. At the slow corner ph[9] arrives 0.88 ns after
+the CLK edge (0.33 ns of clock tree, 0.28 ns of flip-flop and 0.26 ns of output buffer),
+against the 0.95 ns that the budget leaves after uncertainty. The co-simulated sequencer in
+the transistor benches assumes 0.2 ns instead. The clk_to_sample row (1.08 ns at ss in the
+CI run of 4e40561, against 5 ns) has room for the difference, but note that the slow
+Liberty at 125 C is not the analog ss corner.
+
+The flow's ``make lvs`` checks nothing as installed. The platform names no LVS deck, and the
+target only writes "LVS not supported on this platform". It is left out, so the routed
+block has no LVS, and CI runs no DRC on its GDS either. The flow's ``make drc`` (the
+platform's minimal KLayout deck), run once outside CI on the ``build/flow`` run of the same
+commit, reports 15 items, all of them density rules (global Activ, GatPoly and metal
+density and fill coverage). The chip's fill settles those.

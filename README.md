@@ -80,8 +80,9 @@ which CI prints.
 ## Building and testing
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem,
-ngspice 45, Icarus Verilog, Tcl 8.6 with tcltest, GNU make, and `signoff`, the sign-off
-command of this machine kind. `signoff` is the project's sign-off: only a run whose last
+ngspice 45, Icarus Verilog, Tcl 8.6 with tcltest, GNU make, OpenROAD-flow-scripts under
+`$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys and KLayout, and `signoff`,
+the sign-off command of this machine kind. `signoff` is the project's sign-off: only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
@@ -93,6 +94,8 @@ the pending list.
 | `make layout` | draws mixer_core with Magic into build/layout/mixer_core.gds; `make all` includes it |
 | `make extract` | extracts mixer_core from its drawn GDS with Magic, each switch's fingers merged into one instance (m=17 or m=12), into build/extracted/mixer_core.spice, the netlist that every bench simulates; `make all` includes it |
 | `make layout-png` | redraws `doc/mixer_core_layout.png` from the GDS |
+| `make flow` | places and routes the sequencer with the stock OpenROAD flow into build/flow and prints its route violations and slacks (about a minute) |
+| `make flow-png` | redraws `doc/cacsync_seq_layout.png` from the routed sequencer |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`), outside CI |
 | `make mismatch` | detect and linearity at five mismatch samples at tt (`benches/characterisation.toml`), outside CI |
 | `make input-range` | detect at tt and ss with the source common mode 0.25 V above and below VCM, outside CI |
@@ -107,6 +110,7 @@ the pending list.
 | `layout/` | Magic scripts that draw and extract mixer_core, and the script of its PNG |
 | `spice/` | levels above the leaves: cacsync_channel, cacsync_clocks, cacsync |
 | `rtl/` | sequencer and its d_cosim top |
+| `flow/` | the sequencer's OpenROAD flow: configuration, SDC, and the script that runs it and reads the final timing |
 | `benches/` | ngspice testbenches |
 | `scripts/` | Tcl measurement scripts and the runner of whole-detector runs, which checks each run's switch sequence |
 | `tests/` | tcltest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
