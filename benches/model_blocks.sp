@@ -9,18 +9,17 @@ xbias iref vbp vbpc vbnc vbn vcm vcmi vdd 0 bias
 Btemp kelvins 0 v=temper+273.15
 
 * OTA gain: a servo holds the differential output at vt and the summing nodes show -vout/A
-* plus the offset. The OTA has only its 1 pF loads, as at the end of a dump. The CMFB is its
-* switched-capacitor equivalent, as in the noise bench, with Cd in reset.
+* plus the offset. The OTA has only its 1 pF loads, as at the end of a dump. The CMFB's
+* control node is driven from the output common mode directly. The resistor equivalent of
+* the noise bench would load the outputs differentially with 22 Mohm, which the switched
+* capacitors never do to the summing node's charge, and read the gain four times too low.
 Vt vt 0 0
 Bsp sump vcmi v=0.5*{k_servo}*(v(outp) - v(outn) - v(vt))
 Bsn sumn vcmi v=-0.5*{k_servo}*(v(outp) - v(outn) - v(vt))
 xota sump sumn outp outn vcm vbp vbpc vbnc vbn 0 vdd vdd 0 0 vdd vdd 0 ota
 XCLP outp 0 cap_cmim w=25.8e-6 l=25.8e-6
 XCLN outn 0 cap_cmim w=25.8e-6 l=25.8e-6
-Rsp outp asp {1/(2*cu*fs)}
-Esp asp xota.cs vcm vbn 1
-Rsn outn asn {1/(2*cu*fs)}
-Esn asn xota.cs vcm vbn 1
+Bcs xota.cs 0 v=(v(outp) + v(outn))/2 - v(vcm) + v(vbn)
 
 * Cf with Cd across it (DCI closed), and Cf alone (Cd in reset), from the output side at AC
 xinta fsa fna oa ona vcm vcmi vdd 0 0 vdd 0 vdd vdd 0 integrator
