@@ -1,15 +1,15 @@
 // cacsync_model: real-number model of both detector channels, one update per sample clock.
 //
 // The model follows the sequencer's own phase lines. When a bank's top-plate line falls it
-// samples the differential input, an aperture delay later, as the charge q = s*C*vin (s is
-// +1 or -1 by the S line that is closed). When DCI rises it dumps the charge of the bank
-// whose D line is high into the damped integrator, with the OTA's finite gain at the new
-// output, incomplete settling with a slew limit, and kT/C and OTA noise from a seeded
-// generator. Outputs are differential volts and step once per slot.
+// takes the charge q = s*C*vin at the bank's effective sampling instant, which lies an
+// aperture away from that edge (s is +1 or -1 by the input line that is closed). When DCI
+// rises it dumps the charge of the bank whose D line is high into the damped integrator,
+// with the OTA's finite gain at the new output, slewing and settling, and kT/C and OTA noise
+// from a seeded generator.
 //
-// Parameters come from a table named by +cacsync_params=PATH, one "name value" per line
+// The parameters come from a table named by +cacsync_params=PATH, one "name value" per line
 // (gain rows are "gain VOUT A", in increasing VOUT). +cacsync_noise=0 turns the noise off and
-// +cacsync_seed=N sets its seed.
+// +cacsync_seed=N sets its seed. Outputs are differential volts.
 
 `timescale 1ps / 1fs
 
@@ -32,7 +32,8 @@ module cacsync_model (
     // table
     real c_bank[1:2];           // charge capacitance of each bank, per side (F)
     real cf, cd;                // feedback and damping capacitors, per side (F)
-    real aperture[1:2];         // top-plate line falling to the effective sampling instant (s)
+    real aperture[1:2];         // top-plate line falling to the effective sampling instant (s),
+                                // negative where the input lags by more than the line's delay
     real tau, slew;             // OTA small-signal settling constant (s), output slew (V/s)
     real temperature;           // K, for kT/C
     real ota_sigma;             // OTA noise as a white input sample error, rms (V)
@@ -204,8 +205,9 @@ module cacsync_model (
         real v;
         if (positive == negative)
             return;
-        #(aperture[bank] * 1e12);
-        v = input_at($realtime * 1e-12);
+        if (aperture[bank] > 0.0)
+            #(aperture[bank] * 1e12);
+        v = input_at($realtime * 1e-12 + (aperture[bank] < 0.0 ? aperture[bank] : 0.0));
         if (noise_on)
             v = v + ota_sigma * normal();
         charge[channel][bank] = (positive ? 1.0 : -1.0) * c_bank[bank] * v +

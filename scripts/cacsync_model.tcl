@@ -88,8 +88,8 @@ proc cacsync::model_table {directory} {
         [list c2 $c2 "bank C2 (mixer run)"] \
         [list cf $cf "Cf per side (blocks run)"] \
         [list cd $cd "Cd per side (blocks run)"] \
-        [list aperture1 [expr {1e-9 * $driver1 + $lag1}] "CLK to TI1 falling plus the input lag of C1 sampling"] \
-        [list aperture2 [expr {1e-9 * $driver2 + $lag2}] "the same for C2"] \
+        [list aperture1 [expr {1e-9 * $driver1 - $lag1}] "CLK to TI1 falling less the input lag of C1 sampling"] \
+        [list aperture2 [expr {1e-9 * $driver2 - $lag2}] "the same for C2"] \
         [list tau $tau "OTA small-signal settling constant (settle run)"] \
         [list slew $slew "OTA differential output slew, V/s (settle run)"] \
         [list temp_k $kelvins "temperature"] \
