@@ -17,7 +17,7 @@ BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 
 CONFIGS := signoff/cacsync.toml signoff/mixer_core.toml
 
-.PHONY: all netlists rtl bench-inputs layout extract layout-png flow flow-png detect test tcltest seq-check seq-bench signoff clean
+.PHONY: all netlists rtl bench-inputs layout extract layout-png flow flow-png detect datasheet-plots test tcltest seq-check seq-bench signoff clean
 .PHONY: crossings mismatch input-range
 
 all: netlists rtl bench-inputs layout extract
@@ -104,6 +104,14 @@ seq-check: all
 # the sequencer's Icarus testbench and reset test, as the signoff bench seq runs them
 seq-bench:
 	tclsh scripts/seq_bench.tcl $(CURDIR)/build/seq_bench
+
+# The datasheet's curves from the model, tones and linearity benches at tt, drawn with gnuplot.
+# The PNGs in doc/plots are committed with this generator.
+DATASHEET_RUN := build/datasheet
+
+datasheet-plots: all
+	signoff sim signoff/cacsync.toml model tones linearity --corner tt --samples 0 --out $(DATASHEET_RUN)
+	tclsh scripts/datasheet_plots.tcl $(DATASHEET_RUN) doc/plots
 
 tcltest:
 	tclsh tests/all.tcl
