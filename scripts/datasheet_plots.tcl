@@ -104,26 +104,30 @@ cacsync::main datasheet_plots.tcl {
     }
     datasheet::write_rows [file join $work settle.dat] $rows
 
-    # output of the transistor detector at full scale and 30 degrees, last LO period
-    lassign [cacsync::read_transient [file join $bench detect detect.dat] 2] i_wave q_wave
-    set stop [lindex $i_wave 0 end]
-    set from [expr {$stop - 2 * $cacsync::lo_period}]
+    # the model's settled output at full scale and 30 degrees, two LO periods
+    set clocks [expr {$cacsync::model_settle_clocks + 16 + 2}]
+    set path [cacsync::model_run $model $image ripple $clocks 1.0 100e3 30 0]
+    lassign [cacsync::read_transient $path 2] i_wave q_wave
+    set from [expr {$t0 + $cacsync::model_settle_clocks * 1.25e-6}]
+    set last [expr {$from + $cacsync::lo_period}]
+    set stop [expr {$from + 2 * $cacsync::lo_period}]
+    set i_mean [cacsync::average {*}$i_wave $last $stop]
+    set q_mean [cacsync::average {*}$q_wave $last $stop]
     set rows {}
     set ripple 0.0
-    set i_mean [cacsync::average {*}$i_wave [expr {$stop - $cacsync::lo_period}] $stop]
-    set q_mean [cacsync::average {*}$q_wave [expr {$stop - $cacsync::lo_period}] $stop]
     foreach t [lindex $i_wave 0] i [lindex $i_wave 1] q [lindex $q_wave 1] {
-        if {$t >= $from} {
+        if {$t >= $from && $t <= $stop} {
             lappend rows [list [expr {1e6 * ($t - $from)}] $i $q]
-            if {$t >= $stop - $cacsync::lo_period} {
+            if {$t >= $last} {
                 set ripple [expr {max($ripple, abs($i - $i_mean), abs($q - $q_mean))}]
             }
         }
     }
     datasheet::write_rows [file join $work output.dat] $rows
 
-    datasheet::gnuplot $work [string map [list @OUT@ $out @I@ $i_mean @Q@ $q_mean \
+    datasheet::gnuplot $work [string map [list @WORK@ $work @OUT@ $out @I@ $i_mean @Q@ $q_mean \
                                                @FINAL@ [expr {1e3 * $final}]] {
+cd "@WORK@"
 set terminal pngcairo size 640,400 font ",10"
 set grid
 set key bottom left
@@ -133,6 +137,7 @@ set xlabel "input frequency (kHz)"
 set ylabel "detected amplitude (dB, relative to 100 kHz)"
 set xrange [50:1000]
 set yrange [-100:5]
+set key at graph 0.66, graph 0.14
 plot "sweep.dat" using 1:2 with lines lw 2 title "model, tt", \
      "sweep_circuit.dat" using 1:2 with points pt 7 ps 1.5 title "transistors, tt"
 
@@ -141,6 +146,8 @@ set xlabel "input amplitude (V, differential peak)"
 set ylabel "gain against 0.1 V (%)"
 set xrange [0:1.25]
 set autoscale y
+set key default
+set key top left
 plot "compression.dat" using 1:2 with linespoints lw 2 title "model, tt", \
      "compression_circuit.dat" using 1:2 with points pt 7 ps 1.5 title "transistors, tt (2 Vpp against 0.2 Vpp)"
 
@@ -149,21 +156,23 @@ set xlabel "time from the start of the dump (ns)"
 set ylabel "differential output (mV)"
 set xrange [-50:700]
 set autoscale y
+set key default
 set key bottom right
 plot "settle.dat" using 1:2 with lines lw 2 title "OTA in its integrator, largest C1 packet, tt", \
      @FINAL@ * 1.0005 with lines dt 2 lc rgb "gray" title "final value +/- 0.05%", \
      @FINAL@ * 0.9995 with lines dt 2 lc rgb "gray" notitle
 
 set output "@OUT@/output_ripple.png"
-set xlabel "time (us, last two LO periods of a 27-clock run)"
+set xlabel "time (us, two LO periods after 128 clocks)"
 set ylabel "differential output (V)"
-set autoscale x
-set autoscale y
-set key center right
-plot "output.dat" using 1:2 with lines lw 2 title "I (OUTIP - OUTIN)", \
-     "output.dat" using 1:3 with lines lw 2 title "Q (OUTQP - OUTQN)", \
+set xrange [0:20]
+set yrange [0.3:1.3]
+set key default
+set key top right
+plot "output.dat" using 1:2 with lines lw 2 title "I (OUTIP - OUTIN), model", \
+     "output.dat" using 1:3 with lines lw 2 title "Q (OUTQP - OUTQN), model", \
      @I@ with lines dt 2 lc rgb "gray" title "means over the last LO period", \
      @Q@ with lines dt 2 lc rgb "gray" notitle
 }]
-    list ripple_v $ripple settle_ns $settle_ns
+    list ripple_v $ripple settle_ns $settle_ns i_mean_v $i_mean q_mean_v $q_mean
 }
