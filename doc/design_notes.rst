@@ -507,3 +507,109 @@ The CI run of edd65b2 met every built row, but signoff failed the startup row be
 figure (1.43 mV against at most 50 mV) looked to it like one printed without its unit's
 prefix. The figure is in mV as the deck prints it, so the startup bench lists cm_err_mv in
 ``as_printed``, which is the remedy signoff names.
+
+Real-number model
+-----------------
+
+``model/cacsync_model.sv`` is driven by the sequencer's own lines and works per slot. At
+the fall of a bank's top-plate line it takes q = s·C·v(t) at the bank's effective sampling
+instant, and at the rise of DCI it dumps the charge of the bank whose D line is high into
+the damped integrator:
+
+    vout·((Cf + Cd)(1 + 1/A) + Ck/A) = Cf·vout_old·(1 + 1/A_old) + q
+
+with A the OTA gain at the new output, followed by slewing and settling until Cd leaves.
+kT/C (two switch openings per use of every capacitor, Cd in every slot) and the OTA's noise
+as a white error on each sample come from a seeded generator. The model bench
+(``scripts/model.tcl``) writes the parameter table from five block runs at its corner:
+
+================= ===================================================================================================== =============================== ===================
+Parameter         Block run                                                                                             At tt                           Carries
+================= ===================================================================================================== =============================== ===================
+c1, c2            benches/mixer.sp: charge of each bank of the extracted array per volt                                 944.6 and 667.1 fF              conversion gain
+cf, cd            benches/model_blocks.sp: AC from the output, Cd across Cf and in reset                                2614 and 444.9 fF               gain and pole
+gain rows         benches/model_blocks.sp: DC servo of the OTA over ±1.6 V of output                                    38,600 at 0 V, 16,100 at 1.55 V finite-gain loss
+aperture1, 2      benches/clkdrv_skew.sp (CLK to TI1, TI2) less the input lag of both channels' banks from a 1 kohm leg −2.28 and −1.44 ns              phase
+tau, slew         benches/ota_settle.sp: largest C1 packet                                                              13.3 ns, 220 V/us               incomplete settling
+temp_k, ota_sigma the blocks run's temperature; the OTA's in-band noise from benches/noise.sp                           300 K, 11.8 uV in band          dynamic range
+================= ===================================================================================================== =============================== ===================
+
+Against G0, at full scale and 30 degrees on the same 27-clock record and settled reading as
+the detect bench (``signoff sim`` of model at 0a4cf27 for tt, of f603147 for ss and ff):
+
+====== ============== ============== ============ ============= ==========
+Corner Model gain     Transistor     Model phase  Transistor    agree_pct
+       against G0     gain           error        phase error
+====== ============== ============== ============ ============= ==========
+tt     −0.065%        −0.285%        −0.067°      −0.087°       0.221%
+ss     −0.132%        −0.381%        −0.069°      −0.089°       0.250%
+ff     +0.035%        −0.178%        −0.069°      −0.074°       0.214%
+====== ============== ============== ============ ============= ==========
+
+The model's gain carries the drawn banks against Cd (−0.058% at tt) and the OTA's finite
+gain (2.28/A, −0.006%), and its phase carries the aperture. The input lag sets the phase: the
+two channels' C1 banks load each leg with 1.3 pF and the sample is the input of about 3 ns
+earlier, while the top-plate line opens 0.88 ns after the CLK edge, so the effective instant
+is about 2 ns before t0.
+
+A further 0.21 to 0.25% of gain loss in the transistors is not carried by any block
+parameter. Runs by hand at tt (θ = 0, the island, summing and output nodes of channel I
+saved) showed that the sampled charge is right: the island of a C1 bank holds the input to
+0.012% at the sine's peak once its top-plate switch is off. The output steps, read with the
+AC values of Cf and Cd, show 0.21% less charge for each C1 dump than the mixer run gives.
+The damping ratio in the circuit, fitted over 24 zero-weight slots, agrees with the AC
+values to 0.02%, and the OTA bench (``benches/ota_settle.sp``, one C1 dump of a DC input)
+shows no such loss. The cause lies in the whole detector and has not been found. The
+agreement row is met at every corner with it, with 0.05% of margin at ss.
+
+The compression that the transistors show (+0.063% at tt, the gain at 2 Vpp above ten times
+that at 0.2 Vpp) is not in the model either, whose own gain curve gives −0.002%. The beat's
+third harmonic from the model (−108 dBc at tt) therefore leaves out whatever makes that
+expansion. ``doc/plots/compression.png`` shows both.
+
+Two faults were found in the model's first cut and fixed:
+
+- The OTA gain was first taken with the resistor equivalent of the switched-capacitor CMFB
+  that the noise bench uses. Its 11 Mohm from each output to the CMFB node loads the outputs
+  differentially, and the servo read 4200. The summing node of the whole detector at tt moves
+  by 1/33,000 of the output from slot to slot, since the CMFB's capacitors draw their charge
+  from the OTA's output, never from the summing node. The servo now drives the CMFB node
+  from the output common mode directly and reads 38,600. This took 0.05% of loss out of the
+  model.
+- The aperture was first the driver delay plus the input lag, and the model read +0.13° of
+  phase where the transistors read −0.087°. A sample of a lagging input is the input of an
+  earlier instant, so the lag is subtracted. The model then reads −0.067°.
+
+The noise figure of the model is a run of 64 blocks of 0.5 ms with no input (17.2 uV
+input-referred at tt, against 18.2 uV from the noise bench, the in-band OTA noise treated as
+white). dr_db is full-scale rms over that.
+
+Fault aimed at the model
+------------------------
+
+A fault in a cell must move a model row through the parameters that the model bench takes.
+Only beat_h3 can move that way, since agreement follows the circuit. We tried these slips at
+tt (and ss where noted) and took the beat's third harmonic from the model bench (runs by hand,
+``signoff sim`` of model in a patched copy):
+
+========================================================= ===================================
+Slip                                                      beat_h3 (model)
+========================================================= ===================================
+OTA PMOS cascodes (M5, M6) at one finger instead of six   −94 dBc
+OTA NMOS cascodes (M3, M4) at one finger instead of six   −76 dBc
+bias, VBNC diode (M13) 16 um long instead of 4 um         −78 dBc
+bias, VBNC diode 12 um long                               −69 dBc at ss
+bias, VBNC diode 24 um or 40 um long                      the settled reading fails
+bias, VBPC diode (M6) 4, 8 or 15 um instead of 1.5 um     −83 to −94 dBc
+OTA degeneration resistors 60 um or more instead of 15 um OTA common mode off by 1.5 V, the
+                                                          blocks run fails
+OTA NMOS cascodes 10 or 16 um long                        the blocks run fails
+bias, VCM divider's R3 60 um instead of 20 um             −67 dBc at tt, −54 dBc at ss
+bias, VCM divider's R3 100 um                             −37 dBc at tt
+========================================================= ===================================
+
+The OTA holds its gain across its swing through most single slips, so only a slip that takes
+output headroom away moves the beat. The planted fault (``tests/faults/bias_vcm_divider.patch``)
+is R3 at 60 um, which puts VCM at 3/8 of VDD. It fails beat_h3 at ss, where the supply is
+lowest, and the model still agrees with the transistors there (0.15%), so the model sees the
+fault through its gain curve rather than by losing track of the circuit.

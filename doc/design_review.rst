@@ -22,8 +22,10 @@ A review of the corners, layout and model work added S1 and S2, listed last.
      - high
      - Q weights are the I weights two slots later, w_Q[k] = w_I[k+2]; a positive weight
        raises OUTxP − OUTxN.
-     - ``detect`` at 30° (function_typical, function_corners). The sequencer's own
-       self-checking bench (seq) is not built yet and stands in ``signoff/pending``.
+     - ``detect`` at 30° (function_typical, function_corners); ``seq``, whose testbench
+       checks the sign and weight of every slot of both channels against its own table,
+       and Q two slots after I (logic_bench), with the planted fault
+       ``tests/faults/seq_q_offset.patch``.
    * - 2
      - G0 taken as 68/64 instead of (34 + 24√2)/64 = 1.0616, a 0.09% bias.
      - medium
@@ -44,7 +46,8 @@ A review of the corners, layout and model work added S1 and S2, listed last.
      - medium
      - Cd is across Cf from the first tick of every dump to tick 8, then reset between
        one-tick gaps; its phases come from the sequencer.
-     - ``detect`` (function rows); the seq bench (pending).
+     - ``detect`` (function rows); ``seq``, which checks DCI and DCR in every tick
+       (logic_bench).
    * - 5
      - Phase margin taken in the C1 configuration only; with no bank attached the loop is
        1.32 times faster and a 60° design has about 53°.
@@ -116,8 +119,10 @@ A review of the corners, layout and model work added S1 and S2, listed last.
      - medium
      - RST_N must be released synchronously to CLK; the sequencer's documentation and the
        README say so. Recovery and removal belong in the flow's constraints and slacks.
-     - Not built yet: the flow stands in ``signoff/pending`` with this rule
-       (reset_release_timing).
+     - ``flow``: the SDC gives RST_N an input delay against the falling CLK edge, so
+       OpenSTA times recovery and removal at every flip-flop, and both enter the worst
+       setup and hold slacks (flow_setup_slack, flow_hold_slack); the sequencer's
+       documentation, Place and route.
    * - S1
      - CI does not fit a machine with two cores. The whole CI used 282 min of CPU, 67
        whole-detector transients of about 250 s each, which is at least 141 min of wall
