@@ -81,7 +81,8 @@ which CI prints.
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem,
 ngspice 45, Icarus Verilog, Tcl 8.6 with tcltest, GNU make, OpenROAD-flow-scripts under
-`$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys and KLayout, and `signoff`,
+`$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys and KLayout, gnuplot for the
+datasheet's plots only, and `signoff`,
 the sign-off command of this machine kind. `signoff` is the project's sign-off: only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
@@ -94,6 +95,8 @@ the pending list.
 | `make layout` | draws mixer_core with Magic into build/layout/mixer_core.gds; `make all` includes it |
 | `make extract` | extracts mixer_core from its drawn GDS with Magic, each switch's fingers merged into one instance (m=17 or m=12), into build/extracted/mixer_core.spice, the netlist that every bench simulates; `make all` includes it |
 | `make layout-png` | redraws `doc/mixer_core_layout.png` from the GDS |
+| `make seq-bench` | the sequencer's testbench and reset test in Icarus, with the model's I and Q at a known input |
+| `make datasheet-plots` | runs the model, tones and linearity benches at tt and redraws the plots in `doc/plots` with gnuplot (about 5 minutes) |
 | `make flow` | places and routes the sequencer with the stock OpenROAD flow into build/flow and prints its route violations and slacks (about a minute) |
 | `make flow-png` | redraws `doc/cacsync_seq_layout.png` from the routed sequencer |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`), outside CI |
@@ -110,9 +113,11 @@ the pending list.
 | `layout/` | Magic scripts that draw and extract mixer_core, and the script of its PNG |
 | `spice/` | levels above the leaves: cacsync_channel, cacsync_clocks, cacsync |
 | `rtl/` | sequencer and its d_cosim top |
+| `model/` | the real-number SystemVerilog model of both channels |
+| `tb/` | SystemVerilog testbenches: the sequencer's, its reset test, and the model bench's |
 | `flow/` | the sequencer's OpenROAD flow: configuration, SDC, and the script that runs it and reads the final timing |
 | `benches/` | ngspice testbenches |
 | `scripts/` | Tcl measurement scripts and the runner of whole-detector runs, which checks each run's switch sequence |
 | `tests/` | tcltest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (cacsync of kind models, mixer_core of kind analog), the locked limits' copies, the pending list |
-| `doc/` | design review, design notes, sequencer, layout plot |
+| `doc/` | datasheet and its plots, design review, design notes, sequencer, layout plots |
