@@ -75,6 +75,7 @@ xbuf20 ph20 in20 dvdd 0 sg13g2_buf_1
 
 .csparam t0={t0} te0={te0} tclk={tclk} tavg={tavg} tmeas={tmeas} tstop={tstop}
 .csparam rst_release={rst_release} vsupply={vdd} order={order}
+.csparam tramp={tramp} tlate={tlate} tlast={tlast} tslot={tslot}
 
 .control
 save v(outip) v(outin) v(outqp) v(outqn) v(vcm) v(srcp) v(inp) v(srcn) v(inn) v(xdut.ti1)
@@ -83,9 +84,46 @@ shell rm -f startup.txt
 * Start from every node at 0 V, the true state with both supplies at zero. An operating
 * point there is nearly singular and at ss needs gmin and source stepping, after which the
 * d_source events are lost and the sequencer never leaves reset.
-* The step is held to 5 ns because at ss, with 10 ns, it collapses while the clkdrv latches
-* resolve on the ramps (VDD near 1.1 V). It costs nothing once the clocks run.
+* The step is held to 5 ns from the start of each ramp until one sample clock after it ends,
+* because at ss, with 10 ns, it collapses while the clkdrv latches resolve on the ramps (VDD
+* near 1.1 V). Elsewhere we set nostepsizelimit, which ngspice reads again at every resume:
+* with the supplies still, a quiet tick then takes a point or two instead of sixteen.
+let switch_time = vector(3)
+let switch_time[0] = tramp + tslot
+let switch_time[1] = tlate - tclk
+let switch_time[2] = tlast + tslot
+let held = 1
+let stage = 0
+if order = 0
+  let held = 0
+  let stage = 1
+end
+if held
+  unset nostepsizelimit
+else
+  set nostepsizelimit
+end
+
+* The PWL corner at a ramp's start forces a point there, so the stop one tick before it
+* lands on that point at the latest.
+let stop_time = switch_time[stage]
+stop when time > $&stop_time
 tran 5n $&tstop uic
+while stage < 3
+  delete all
+  let held = 1 - held
+  if held
+    unset nostepsizelimit
+  else
+    set nostepsizelimit
+  end
+  let stage = stage + 1
+  if stage < 3
+    let stop_time = switch_time[stage]
+    stop when time > $&stop_time
+  end
+  resume
+end
 let failures = 0
 if order < 0 | order > 2 | order ne floor(order)
   echo "Error: order $&order is none of 0, 1, 2"
