@@ -134,8 +134,7 @@ What was tried and not adopted:
   together went through in 13% less CPU, but at ff with DVDD late the step collapsed at
   24.6 us while the latches resolved on the ramp. 20 and 40 ns, with or without 1 nF on each
   supply node, collapsed at ss at 23.7 us (VDD near 1.1 V), and 40 ns at ff too. The startup
-  bench keeps 5 ns, and its nine runs (three orders at three corners, 111 us each) are now
-  the largest part of CI.
+  bench keeps 5 ns over its ramps (Startup step limit, below).
 
 The first step of this pass (33 clocks everywhere, linearity in pairs) was run whole twice:
 the CI run of e96139f took 27 min of wall time and 146 min of CPU (145 min 6 s user and
@@ -156,6 +155,76 @@ the next place to look.
 No bench runs an 81-clock transient any more, so the plan's budget for one (120 s at ss)
 stands unmet in ``signoff/pending`` (transient_budget) with its last figure, 235 s. A 27-clock
 record costs about 100 to 115 s at tt and ss on a loaded machine.
+
+Startup step limit
+~~~~~~~~~~~~~~~~~~
+
+The startup bench makes nine runs of 110 us (three ramp orders at three corners), which took
+58 min in the CI run of 4e40561 with the 5 ns step limit throughout. We split one run
+into phases with ``stop when`` and ``resume`` and read ngspice's counters (``rusage``) at each
+stop. In the run at tt with both supplies together (5 ns throughout, 339 s) the 20 us with
+both supplies at zero took 24 s and 4,018 points, the ramps 13 s, the sample clock of reset
+after them 3 s, and the 79 us of clocked operation 298 s and 29,375 points. A quiet tick took
+16 points, set by the limit. The five ticks per slot in which lines switch took 51 to 72
+points, most of them in the 2.5 ns after the CLK edge, where the limit does not bind.
+
+The deck now holds the step to 5 ns from the start of each ramp until one sample clock after
+it ends, and sets ``nostepsizelimit`` before, between and after the ramps. ngspice reads that
+variable again at every ``resume``, so the deck stops the transient at each boundary and
+switches it. With no limit a quiet tick takes 0 to 3 points and a switching tick 42 to 68, and
+the 20 us at zero take 33 points. The same run at tt, stopped at the new boundaries, needed
+86,277 iterations and 19,138 accepted points against 115,651 and 35,685.
+
+The table compares ``signoff sim`` at 8181610 (before) with ``signoff sim`` with the deck of
+78e8693 (after), both on the schematic. The ff runs with one supply late were read from the
+CI run of 8181610, which ran the same decks. A ``signoff sim`` at tt of bcb5971 read the same
+figures. CPU is user plus sys of ngspice on the deck that signoff wrote, with the old and the
+new deck of each row run side by side so that both saw the same load (4 to 8 runs on 8
+cores). At other times one deck took 228 s and 259 s in two runs, so the load matters.
+
+====== ============ =============== ================= ====================
+Corner Order        CPU (s)         Common mode (mV)  INP to INN (uA)
+                    before / after  before / after    before / after
+====== ============ =============== ================= ====================
+tt     together     363 / 260       1.3806 / 1.2858   0.05858 / 0.05858
+tt     VDD late     368 / 268       1.4275 / 1.2855   0.01958 / 0.01958
+tt     DVDD late    372 / 280       1.3802 / 1.2859   0.3541 / 0.3541
+ss     together     393 / 288       1.1643 / 1.0000   0.09937 / 0.09930
+ss     VDD late     389 / 271       1.1639 / 0.9996   0.02070 / 0.02070
+ss     DVDD late    374 / 278       1.1644 / 1.0000   0.2408 / 0.2408
+ff     together     407 / 281       0.2133 / 0.2028   0.01606 / 0.01606
+ff     VDD late     428 / 318       0.2133 / 0.2019   0.01600 / 0.01600
+ff     DVDD late    393 / 292       0.2136 / 0.2026   0.3697 / 0.3697
+Sum or worst        3485 / 2536     1.4275 / 1.2859   0.3697 / 0.3697
+====== ============ =============== ================= ====================
+
+The output common-mode error falls by 0.09 to 0.14 mV at tt, 0.16 mV at ss and 0.01 mV at ff,
+at most 0.33% of the specification's 50 mV, and the three orders now agree within 0.001 mV at
+each corner, where they differed by up to 0.047 mV. The figure moves this much with any step
+limit in the clocked part. With 10 ns throughout, the tt run with both supplies together read
+1.203 mV, 0.178 mV below 5 ns. The peak INP-to-INN current moves by less than 0.0002% at tt
+and ff, since the ramps are stepped as before. At ss it moves by 0.07% at most, because
+the free steps before a ramp leave the nodes a little apart when it starts. The ss run with
+VDD late printed five time-reversal lines, all for the CLK edge at 31.914 us in the first slot
+after reset, and its switch sequence held. No other run printed any.
+
+The nine runs took 3,485 s of CPU before and 2,536 s after, 27% less (69% to 75% of the old
+time per run). In the CI run of 4e40561 the bench took 58 min, so the change should save
+about 16 min there, short of the 20 min we aimed at. What remains is the switching ticks of
+the clocked part, whose points are set by the edges themselves and not by the limit.
+
+What was tried and not adopted:
+
+- 10 ns throughout, at tt with both supplies together: 260 s, but the peak INP-to-INN current
+  read 0.0697 uA against 0.0586 uA, so the ramps need 5 ns, and 10 ns collapsed at ff with
+  DVDD late (above).
+- ``maxord=3``: the run was identical, since ngspice never raises the gear order past 2.
+- Two transients chained through a saved state, with 10 ns in the second, were not built.
+  d_cosim cannot run a second transient in one process, and 10 ns gives a quiet tick 8 points
+  where the free step gives it one or two.
+
+Note that stopping a run moves it slightly. The 5 ns run at tt with eleven stops read
+1.3831 mV against 1.3806 mV without them.
 
 Timestep too small at the first edge out of reset
 -------------------------------------------------
