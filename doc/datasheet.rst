@@ -91,7 +91,169 @@ over a period takes in with the rest.
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from the CI run of d25f622 (``signoff run`` on both configurations)
+and is the worst over the corners tt (3.3 V, 27 C), ss (3.0 V, −20 C) and ff (3.6 V, 85 C),
+with DVDD at 1.2, 1.08 and 1.32 V, and over five mismatch samples where the row has them.
+"Schematic" means the xschem cells with estimated wire loads and mixer_core as its extracted
+layout (capacitance only). The noise figure is an estimate from .noise of the OTA in its loop
+and folded kT/C, because ngspice has no periodic noise analysis and its devices are silent in
+a transient. The model figures come from the real-number model with its parameters taken from
+block runs at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - Limit
+     - Worst
+     - At
+     - Source
+   * - I/Q vector error, full scale, 30°, tt
+     - ≤ 1%
+     - 0.323%
+     - tt
+     - schematic, mixer_core extracted
+   * - I/Q vector error, every corner
+     - ≤ 2%
+     - 0.412%
+     - ss
+     - schematic, mixer_core extracted
+   * - 300 kHz rejection
+     - ≥ 40 dB
+     - 59.6 dB
+     - ff
+     - schematic, mixer_core extracted
+   * - 500 kHz rejection
+     - ≥ 40 dB
+     - 58.2 dB
+     - tt
+     - schematic, mixer_core extracted
+   * - 300 kHz rejection, five mismatch samples
+     - ≥ 40 dB
+     - 57.7 dB
+     - tt, sample 1
+     - schematic, mixer_core extracted
+   * - 500 kHz rejection, five mismatch samples
+     - ≥ 40 dB
+     - 57.6 dB
+     - tt, sample 1
+     - schematic, mixer_core extracted
+   * - compression, 2 Vpp against 0.2 Vpp, θ = 0
+     - ≤ 0.2%
+     - 0.066%
+     - ss
+     - schematic, mixer_core extracted
+   * - OTA settling to 0.05%
+     - ≤ 500 ns
+     - 119 ns
+     - ff
+     - schematic, mixer_core extracted
+   * - differential loop phase margin
+     - ≥ 60°
+     - 79.9°
+     - ss
+     - schematic, mixer_core extracted
+   * - common-mode loop phase margin
+     - ≥ 60°
+     - 94.8°
+     - ff
+     - schematic, mixer_core extracted
+   * - input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C)
+     - ≤ 40 µV rms
+     - 20.5 µV
+     - ff
+     - schematic, mixer_core extracted
+   * - supply current with IREF, 3.3 V, 27 C
+     - ≤ 900 µA
+     - 334 µA
+     - tt
+     - schematic, mixer_core extracted
+   * - output common-mode error 64 clocks after start-up, three ramp orders
+     - ≤ 50 mV
+     - 1.29 mV
+     - tt, DVDD late
+     - schematic, mixer_core extracted
+   * - third harmonic of the 1 kHz beat, full-scale 101 kHz input
+     - ≤ −60 dBc
+     - −102.0 dBc
+     - ss
+     - model
+   * - beat's third harmonic, stretch (gates nothing)
+     - ≤ −72 dBc
+     - −102.0 dBc
+     - ss
+     - model
+   * - dynamic range in a 1 kHz band, stretch (gates nothing)
+     - ≥ 90 dB
+     - 91.3 dB
+     - ff
+     - model
+   * - model against transistors, full-scale amplitude
+     - ≤ 0.3%
+     - 0.250%
+     - ss
+     - model and schematic, mixer_core extracted
+   * - sequencer testbench failures
+     - 0
+     - 0
+     - 
+     - RTL in Icarus, with the model
+   * - sample clocks checked by the testbench
+     - ≥ 256
+     - 1024
+     - 
+     - RTL in Icarus
+   * - outputs unknown after reset
+     - 0
+     - 0
+     - 
+     - RTL in Icarus, 64 resets
+   * - route and antenna violations of the sequencer
+     - 0
+     - 0
+     - 
+     - stock OpenROAD flow
+   * - worst setup slack (recovery included), slow and fast Liberty, 5% derate
+     - ≥ 0 ns
+     - 0.067 ns
+     - slow
+     - routed sequencer
+   * - worst hold slack (removal included), slow and fast Liberty, 5% derate
+     - ≥ 0 ns
+     - 0.142 ns
+     - fast
+     - routed sequencer
+   * - C2/C1 charge ratio against 12/17 (mixer_core configuration)
+     - ±2000 ppm
+     - +512 ppm
+     - ss
+     - extracted layout
+   * - mixer_core DRC (kit's KLayout deck) and LVS
+     - clean, match
+     - clean, match
+     - 
+     - extracted layout
+   * - peak INP-to-INN current during start-up (own row)
+     - ≤ 5 µA
+     - 0.37 µA
+     - ff, DVDD late
+     - schematic, mixer_core extracted
+   * - CLK edge to top-plate opening (own row)
+     - ≤ 5 ns
+     - 1.08 ns
+     - ss
+     - schematic, mixer_core extracted
+   * - clock-driver slowest edge (own row; crossing row at VDD 3.6 V, DVDD 1.08 V: 1.93 ns)
+     - ≤ 4 ns
+     - 2.11 ns
+     - ss
+     - schematic, mixer_core extracted as load
+   * - C2 against C1 top-plate driver skew (own row)
+     - ±0.4 ns
+     - −7 ps
+     - ss
+     - schematic, mixer_core extracted as load
 
 Main curves
 -----------

@@ -152,6 +152,14 @@ the slower run of f30448c the cuts saved 21 min. The startup bench is now the la
 and the model's transistor run and its fault will add to the total, so the startup bench is
 the next place to look.
 
+The CI run of d25f622 added the model bench (a 27-clock transient and four short block
+runs at each corner, with its fault rerunning all of it), the sequencer's testbench, the
+flow, and the startup change below. It took 25 min of wall time and 125.8 min of CPU
+(124 min 50 s user and 57 s sys). The sums of its ngspice runs' wall times were 49 min for
+tones, 38 min for startup, 15 min for linearity, 4.7 min for the model bench and 5.0 min for
+its fault, and 4.7 min for detect. Its 60 whole-detector runs all passed their sequence
+check, and one of them printed time-reversal lines (startup at ss, VDD late, below).
+
 No bench runs an 81-clock transient any more, so the plan's budget for one (120 s at ss)
 stands unmet in ``signoff/pending`` (transient_budget) with its last figure, 235 s. A 27-clock
 record costs about 100 to 115 s at tt and ss on a loaded machine.
@@ -210,7 +218,8 @@ after reset, and its switch sequence held. No other run printed any.
 
 The nine runs took 3,485 s of CPU before and 2,536 s after, 27% less (69% to 75% of the old
 time per run). In the CI run of 4e40561 the bench took 58 min, so the change should save
-about 16 min there, short of the 20 min we aimed at. What remains is the switching ticks of
+about 16 min there, short of the 20 min we aimed at. In the CI run of d25f622 the bench
+took 38 min. What remains is the switching ticks of
 the clocked part, whose points are set by the edges themselves and not by the limit.
 
 What was tried and not adopted:

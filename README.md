@@ -9,6 +9,48 @@ capacitors, so the effective LO is a sampled sinusoid with no lines at 300 or 50
 A damped switched-capacitor integrator (pole at 20 kHz) is the low-pass, and a
 SystemVerilog sequencer makes every switch phase from a 12.8 MHz clock.
 
+## Results
+
+Every figure comes from one whole CI run (`.ci/run`, which calls `signoff run` on both
+configurations) at commit d25f622, on 8 cores, and is the worst over the corners tt (3.3 V,
+27 C), ss (3.0 V, −20 C) and ff (3.6 V, 85 C), and over the five mismatch samples where the
+row has them. Both configurations ended SIGNOFF PASS. The datasheet
+(`doc/datasheet.rst`) gives the same table with the conditions of use and the main curves.
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| I/Q vector error, full scale, 30°, tt | ≤ 1% | 0.323% | tt | schematic, mixer_core extracted |
+| I/Q vector error, every corner | ≤ 2% | 0.412% | ss | schematic, mixer_core extracted |
+| 300 kHz rejection | ≥ 40 dB | 59.6 dB | ff | schematic, mixer_core extracted |
+| 500 kHz rejection | ≥ 40 dB | 58.2 dB | tt | schematic, mixer_core extracted |
+| 300 kHz rejection, five mismatch samples | ≥ 40 dB | 57.7 dB | tt, sample 1 | schematic, mixer_core extracted |
+| 500 kHz rejection, five mismatch samples | ≥ 40 dB | 57.6 dB | tt, sample 1 | schematic, mixer_core extracted |
+| compression, 2 Vpp against 0.2 Vpp, θ = 0 | ≤ 0.2% | 0.066% | ss | schematic, mixer_core extracted |
+| OTA settling to 0.05% | ≤ 500 ns | 119 ns | ff | schematic, mixer_core extracted |
+| differential loop phase margin | ≥ 60° | 79.9° | ss | schematic, mixer_core extracted |
+| common-mode loop phase margin | ≥ 60° | 94.8° | ff | schematic, mixer_core extracted |
+| input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C) | ≤ 40 µV rms | 20.5 µV | ff | schematic, mixer_core extracted |
+| supply current with IREF, 3.3 V, 27 C | ≤ 900 µA | 334 µA | tt | schematic, mixer_core extracted |
+| output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 1.29 mV | tt, DVDD late | schematic, mixer_core extracted |
+| third harmonic of the 1 kHz beat, full-scale 101 kHz input | ≤ −60 dBc | −102.0 dBc | ss | model |
+| beat's third harmonic, stretch (gates nothing) | ≤ −72 dBc | −102.0 dBc | ss | model |
+| dynamic range in a 1 kHz band, stretch (gates nothing) | ≥ 90 dB | 91.3 dB | ff | model |
+| model against transistors, full-scale amplitude | ≤ 0.3% | 0.250% | ss | model and schematic, mixer_core extracted |
+| sequencer testbench failures | 0 | 0 |  | RTL in Icarus, with the model |
+| sample clocks checked by the testbench | ≥ 256 | 1024 |  | RTL in Icarus |
+| outputs unknown after reset | 0 | 0 |  | RTL in Icarus, 64 resets |
+| route and antenna violations of the sequencer | 0 | 0 |  | stock OpenROAD flow |
+| worst setup slack (recovery included), slow and fast Liberty, 5% derate | ≥ 0 ns | 0.067 ns | slow | routed sequencer |
+| worst hold slack (removal included), slow and fast Liberty, 5% derate | ≥ 0 ns | 0.142 ns | fast | routed sequencer |
+| C2/C1 charge ratio against 12/17 (mixer_core configuration) | ±2000 ppm | +512 ppm | ss | extracted layout |
+| mixer_core DRC (kit's KLayout deck) and LVS | clean, match | clean, match |  | extracted layout |
+| peak INP-to-INN current during start-up (own row) | ≤ 5 µA | 0.37 µA | ff, DVDD late | schematic, mixer_core extracted |
+| CLK edge to top-plate opening (own row) | ≤ 5 ns | 1.08 ns | ss | schematic, mixer_core extracted |
+| clock-driver slowest edge (own row; crossing row at VDD 3.6 V, DVDD 1.08 V: 1.93 ns) | ≤ 4 ns | 2.11 ns | ss | schematic, mixer_core extracted as load |
+| C2 against C1 top-plate driver skew (own row) | ±0.4 ns | −7 ps | ss | schematic, mixer_core extracted as load |
+
+## How it works
+
 ```
              +-------------------- channel I ---------------------+
  INP/INN --+-| mixer_core (C1 17u, C2 12u) -> SUM -> ota + integrator |-- OUTIP/OUTIN
@@ -30,52 +72,30 @@ not been simulated.
 RST_N must be released synchronously to CLK (see the sequencer's documentation, Reset and
 start).
 
-## Results
+## Verification
 
-Every figure below comes from a whole CI run (`.ci/run`, which calls `signoff run` on both
-configurations) at commit 4e40561, on 8 cores. The analog leaf cells are xschem schematics
-with estimated wire loads, except mixer_core, which is drawn and simulated as its extracted
-layout (capacitance only) in every bench that contains it. Corners are tt (3.3 V, 27 C), ss
-(3.0 V, −20 C) and ff (3.6 V, 85 C), with DVDD at 1.2, 1.08 and 1.32 V. Each figure is the
-worst over the corners (and the five mismatch samples, where the row has them).
+The analog leaf cells are xschem schematics with estimated wire loads, except mixer_core,
+which is drawn and simulated as its extracted layout (capacitance only) in every bench that
+contains it. DVDD is 1.2, 1.08 and 1.32 V at the three corners. Every whole-detector record
+is 27 clocks (33 for linearity), from which the measurement scripts take the settled output
+of the integrator's one decay (design notes, Cost of verification). The model takes its
+parameters from block runs at each corner and agrees with the transistors within 0.22 to
+0.25%. The transistors lose about 0.2% more gain than the model's block parameters explain,
+and that part is not carried by the model (design notes, Real-number model).
 
-| Row | Limit | Worst | At | Source |
-|---|---|---|---|---|
-| I/Q vector error, full scale, 30°, tt | ≤ 1% | 0.323% | tt | schematic, mixer_core extracted |
-| I/Q vector error, every corner | ≤ 2% | 0.412% | ss | schematic, mixer_core extracted |
-| 300 kHz rejection | ≥ 40 dB | 59.6 dB | ff | schematic, mixer_core extracted |
-| 500 kHz rejection | ≥ 40 dB | 58.2 dB | tt | schematic, mixer_core extracted |
-| 300 kHz rejection, five mismatch samples | ≥ 40 dB | 57.7 dB | tt, sample 1 | schematic, mixer_core extracted |
-| 500 kHz rejection, five mismatch samples | ≥ 40 dB | 57.6 dB | tt, sample 1 | schematic, mixer_core extracted |
-| compression, 2 Vpp against 0.2 Vpp, θ = 0 | ≤ 0.2% | 0.066% | ss | schematic, mixer_core extracted |
-| OTA settling to 0.05% | ≤ 500 ns | 119 ns | ff | schematic, mixer_core extracted |
-| differential loop phase margin | ≥ 60° | 79.9° | ss | schematic, mixer_core extracted |
-| common-mode loop phase margin | ≥ 60° | 94.8° | ff | schematic, mixer_core extracted |
-| input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C) | ≤ 40 µV rms | 20.5 µV | ff | schematic, mixer_core extracted |
-| supply current with IREF, 3.3 V, 27 C | ≤ 900 µA | 334 µA | tt | schematic, mixer_core extracted |
-| output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 1.43 mV | tt, VDD late | schematic, mixer_core extracted |
-| C2/C1 charge ratio against 12/17 (mixer_core configuration) | ±2000 ppm | +512 ppm | ss | extracted layout |
-| mixer_core DRC (kit's KLayout deck) and LVS | clean, match | clean, match | | extracted layout |
-| peak INP-to-INN current during start-up (own row) | ≤ 5 µA | 0.37 µA | ff, DVDD late | schematic, mixer_core extracted |
-| CLK edge to top-plate opening (own row) | ≤ 5 ns | 1.08 ns | ss | schematic, mixer_core extracted |
-| clock-driver slowest edge (own row; crossing row at VDD 3.6 V, DVDD 1.08 V: 1.93 ns) | ≤ 4 ns | 2.11 ns | ss | schematic, mixer_core extracted as load |
-| C2 against C1 top-plate driver skew (own row) | ±0.4 ns | −7 ps | ss | schematic, mixer_core extracted as load |
-| model rows, sequencer bench, reset test and flow | | not built yet | | |
+All 60 whole-detector runs of the CI run of d25f622 (three of them in the model fault) passed their
+switch-sequence check. One, startup at ss with VDD late, printed five time-reversal lines,
+which the runner accepts only because its sequence held. The five planted faults were caught:
+the OTA tail (ota_settling), the VCM divider (beat_h3, through the model), the sequencer's Q
+offset (logic_bench), and in mixer_core an open C2 top-plate strap (LVS) and a dump switch
+drawn unflipped (charge_ratio). Outside CI, the crossings of the ranges, five mismatch
+samples of the vector error and compression, and a source common mode 0.25 V off VCM are in
+the design notes, with the runs that made them.
 
-Every whole-detector record is 27 clocks (33 for linearity), from which the measurement
-scripts take the settled output of the integrator's one decay (design notes, Cost of verification). All four
-clock-driver variants meet the driver rows, and all 54 whole-detector runs of that CI run
-passed their switch-sequence check with no time-reversal line. cacsync ended SIGNOFF OPEN
-(everything that failed is pending) and mixer_core SIGNOFF PASS. The three planted faults
-(OTA tail, C2 top-plate strap, dump switch drawn unflipped) were caught. Outside CI, the
-crossings of the ranges, five mismatch samples of the vector error and compression, and a
-source common mode 0.25 V off VCM are in the design notes, with the runs that made them.
-
-That CI run took 29 min of wall time and 145 min of CPU (user and sys) on 8 cores, inside the
-plan's 150 min with little margin, since the same machine has read 13% apart on the same work.
-The startup bench's nine runs and the tones bench's 32 are most of it. Rows
-that are not met yet, and parts that are not built yet, are listed in `signoff/pending`,
-which CI prints.
+That CI run took 25 min of wall time and 125.8 min of CPU (124 min 50 s user and 57 s sys) on
+8 cores, against the plan's 150 min. The tones bench's 32 runs and the startup bench's nine
+are most of it. The one entry left in `signoff/pending` is the plan's budget for a single
+81-clock transient, which no bench runs any more.
 
 ## Building and testing
 
