@@ -7,8 +7,9 @@
 source [file join [file dirname [info script]] cacsync_runs.tcl]
 
 cacsync::main simulate.tcl {
-    set sequencer_only [expr {[lindex $argv 0] in {-sequencer -block}}]
-    if {$sequencer_only} {
+    set mode [lindex $argv 0]
+    set unchecked [expr {$mode in {-sequencer -block}}]
+    if {$unchecked} {
         set argv [lrange $argv 1 end]
     }
     if {[llength $argv] < 2} {
@@ -41,7 +42,7 @@ cacsync::main simulate.tcl {
     set body [string map [list \$ROOT/build/rtl/cacsync_seq.vvp ./cacsync_seq.vvp \
                               \$ROOT $cacsync::root] $body]
 
-    if {!$sequencer_only} {
+    if {!$unchecked} {
         set body [cacsync::add_sequence_probes $body]
     }
 
@@ -56,9 +57,10 @@ cacsync::main simulate.tcl {
     if {[catch {exec sh -c "cd '$directory' && ngspice -b run.sp > run.log 2>&1"} message]} {
         cacsync::fail "ngspice failed in $directory: $message"
     }
-    if {$sequencer_only} {
-        list reversal_lines [cacsync::check_log [file join $directory run.log]]
-    } else {
-        cacsync::judge_run $directory
+    set log [file join $directory run.log]
+    switch -- $mode {
+        -sequencer {list reversal_lines [cacsync::check_log $log]}
+        -block {cacsync::check_log $log; list}
+        default {cacsync::judge_run $directory}
     }
 }

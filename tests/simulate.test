@@ -32,6 +32,11 @@ test expand-4 {an include through a variable is left to ngspice} -body {
     regexp -line -inline {^\.include \$PDK_ROOT.*$} $text
 } -result {{.include $PDK_ROOT/kit/cells.spice}}
 
+test expand-5 {a cell's netlist under build/ is dropped, since the bench's netlist holds it} -body {
+    set text [cacsync::expand_deck [file join $decks top.sp]]
+    list [string match "*build/xschem*" $text] [string match "*R1 in out 1k*" $text]
+} -result {0 1}
+
 test expand-2 {a deck that includes itself fails} -body {
     failure {cacsync::expand_deck [file join $decks loop.sp]}
 } -match glob -result {includes nested too deep*}
