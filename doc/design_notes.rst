@@ -658,6 +658,17 @@ Two faults were found in the model's first cut and fixed:
   phase where the transistors read −0.087°. A sample of a lagging input is the input of an
   earlier instant, so the lag is subtracted. The model then reads −0.067°.
 
+Two smaller failures met while building the model bench:
+
+- The model's testbench first ran at 1 ps resolution. Half a CLK period is 39,062.5 ps, so
+  every half period rounded up and the clock drifted 1 ps a period. After 200 clocks the
+  ideal model read 0.1° of phase error. The model and its testbench now use 1 fs
+  resolution, and the ideal table gives I and Q to 1.3e-6.
+- ``benches/model_blocks.sp`` first set abstol to 1e-15 for a precise gain sweep. Its
+  operating point then failed through gmin and source stepping and ran on for minutes.
+  With ngspice's default abstol, reltol 1e-6 and vntol 1e-9 it converges in under 3 s and
+  the summing-node steps (about 3 uV a point) are still resolved.
+
 The noise figure of the model is a run of 64 blocks of 0.5 ms with no input (17.2 uV
 input-referred at tt, against 18.2 uV from the noise bench, the in-band OTA noise treated as
 white). dr_db is full-scale rms over that.
