@@ -83,6 +83,26 @@ proc cacsync::set_parameter {text name value} {
     return [join [lreplace $lines $index $index $line] \n]
 }
 
+# Gives the solver option NAME (reltol, abstol, vntol, chgtol, trtol, xtrtol) the value VALUE in
+# the one .options line of TEXT that sets it, for convergence runs at a tighter tolerance.
+proc cacsync::set_option {text name value} {
+    if {$name ni {reltol abstol vntol chgtol trtol xtrtol}} {
+        fail "not a solver option: '$name'"
+    }
+    if {![is_decimal $value] || $value <= 0} {
+        fail "bad value for $name: '$value'"
+    }
+    set lines [split $text \n]
+    set found [lsearch -all -regexp -nocase $lines "^\\s*\\.options\\s.*(^|\\s)${name}\\s*="]
+    if {[llength $found] != 1} {
+        fail "option $name is set in [llength $found] .options lines, expected 1"
+    }
+    set index [lindex $found 0]
+    set line [lindex $lines $index]
+    regsub -nocase "((^|\\s)${name}\\s*=\\s*)\\S+" $line "\\1$value" line
+    return [join [lreplace $lines $index $index $line] \n]
+}
+
 # A run is void if ngspice stopped early, failed a measurement or lost its sequencer.
 # Returns the count of the Icarus shim's time-reversal lines, which alone do not void it.
 proc cacsync::check_log {path} {

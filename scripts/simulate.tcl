@@ -2,7 +2,8 @@
 # simulate.tcl [-sequencer|-block] DECK RUN [NAME=VALUE ...]: one whole-detector run of DECK
 # in $SIGNOFF_DIR/RUN. -sequencer runs a deck of the sequencer alone, whose lines
 # scripts/seq_check.tcl checks instead of the switch-sequence check, and -block a deck of
-# blocks without the sequencer, which has no switch sequence to check.
+# blocks without the sequencer, which has no switch sequence to check. A solver option given
+# as NAME=VALUE (reltol=1e-4) replaces the value in the deck's .options line.
 
 source [file join [file dirname [info script]] cacsync_runs.tcl]
 
@@ -28,7 +29,11 @@ cacsync::main simulate.tcl {
         if {![regexp {^([^=]+)=(.*)$} $argument -> name value]} {
             cacsync::fail "not NAME=VALUE: '$argument'"
         }
-        set body [cacsync::set_parameter $body $name $value]
+        if {$name in {reltol abstol vntol chgtol trtol xtrtol}} {
+            set body [cacsync::set_option $body $name $value]
+        } else {
+            set body [cacsync::set_parameter $body $name $value]
+        }
     }
 
     # d_cosim is given the Icarus image by a short relative name, as signoff does

@@ -76,6 +76,24 @@ test parameter-6 {a value with a space fails} -body {
     failure {cacsync::set_parameter ".param amp=1.0" amp "1 2"}
 } -match glob -result {bad value for amp*}
 
+# solver options
+
+test option-1 {reltol is replaced in the .options line, the rest kept} -body {
+    cacsync::set_option ".param reltol=5\n.options klu reltol=1e-3 xtrtol=7" reltol 1e-4
+} -result ".param reltol=5\n.options klu reltol=1e-4 xtrtol=7"
+
+test option-2 {an option that no .options line sets fails} -body {
+    failure {cacsync::set_option ".options klu reltol=1e-3" abstol 1e-15}
+} -match glob -result {option abstol is set in 0 .options lines*}
+
+test option-3 {a name that is not a solver option fails} -body {
+    failure {cacsync::set_option ".options klu reltol=1e-3" klu 1}
+} -match glob -result {not a solver option*}
+
+test option-4 {a value that is not a positive number fails} -body {
+    failure {cacsync::set_option ".options reltol=1e-3" reltol -1e-4}
+} -match glob -result {bad value for reltol*}
+
 # logs
 
 test log-1 {a clean log with warnings passes} -body {
