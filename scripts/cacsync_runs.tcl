@@ -1,6 +1,6 @@
 # Deck handling for command benches that run ngspice more than once
 
-source [file join [file dirname [info script]] cacsync_measure.tcl]
+source [file join [file dirname [info script]] cacsync_sequence.tcl]
 
 namespace eval cacsync {
     variable root [file dirname [file dirname [file normalize [info script]]]]

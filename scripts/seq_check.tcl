@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # seq_check.tcl FILE: sequencer phase lines against the weight table and the gap rules
 
-source [file join [file dirname [info script]] cacsync_measure.tcl]
+source [file join [file dirname [info script]] cacsync_sequence.tcl]
 
 cacsync::main seq_check.tcl {
     cacsync::usage 1 $argv "seq_check.tcl FILE"

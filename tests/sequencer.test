@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set scripts [file join [file dirname $here] scripts]
-source [file join $scripts cacsync_measure.tcl]
+source [file join $scripts cacsync_sequence.tcl]
 
 set work [makeDirectory sequencer_work]
 set period [expr {1.0 / 12.8e6}]
@@ -18,8 +18,9 @@ proc high_lines {lines} {
 
 # Writes CLK, RST_N and PH0..PH20 as the bench does: rising CLK edges at (k + 1/2) T,
 # RST_N up at 13 T (E0 = 13.5 T), 0.2 ns ramps, lines switching 0.4 ns after each edge.
-# STATE is a command prefix called with the tick number, returning the lines as a dict.
-proc write_sequence {name state} {
+# STATE is a command prefix called with the tick number, returning the lines as a dict, and
+# EDIT, where given, is called with each row and returns it changed.
+proc write_sequence {name state {edit {}}} {
     set t_tick $::period
     set e0 [expr {13.5 * $t_tick}]
     set half [expr {$t_tick / 2}]
@@ -35,6 +36,9 @@ proc write_sequence {name state} {
             foreach line $cacsync::phase_lines {
                 lappend row $t [expr {[dict get $lines $line] ? 1.2 : 0.0}]
             }
+            if {$edit ne ""} {
+                set row [{*}$edit $row]
+            }
             lappend rows $row
         }
     }
@@ -45,6 +49,16 @@ proc write_sequence {name state} {
     }
     close $channel
     return $path
+}
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    if {[dict get $options -errorcode] ne "CACSYNC"} {
+        return "unexpected error: $message"
+    }
+    return $message
 }
 
 proc check {path} {
@@ -85,6 +99,33 @@ proc long_bottom_plate {n} {
 
 proc early_count {n} {
     cacsync::sequencer_expected [expr {$n + 1}]
+}
+
+# edits of the CLK and RST_N columns
+
+proc reset_held {row} {
+    lset row 3 0.0
+    return $row
+}
+
+proc reset_high {row} {
+    lset row 3 1.2
+    return $row
+}
+
+proc clock_dead {row} {
+    lset row 1 0.0
+    return $row
+}
+
+# the CLK edge of tick 100 one nanosecond late
+proc clock_late {row} {
+    set edge [expr {100.5 * $::period}]
+    set t [lindex $row 0]
+    if {$t >= $edge && $t <= $edge + 0.6e-9} {
+        lset row 0 [expr {$t + 1e-9}]
+    }
+    return $row
 }
 
 # expected lines, read off the weight table by hand
@@ -150,6 +191,27 @@ test check-7 {file without the 23 signals fails} -body {
     close $channel
     exec [info nameofexecutable] [file join $scripts seq_check.tcl] $path
 } -returnCodes error -result {seq_check.tcl: *line 1: 4 columns, expected 46} -match glob
+
+test check-8 {a count one tick early misses the sampling instant} -body {
+    has_message [file join $work early.dat] "TI1 does not fall within 1 ns after E0 + 14 ticks"
+} -result 1
+
+test check-9 {a CLK edge off its grid} -body {
+    set result [cacsync::sequencer_check [write_sequence clock_late.dat cacsync::sequencer_expected clock_late]]
+    list [dict get $result errors] [dict get $result messages]
+} -match glob -result {1 {{clock edge at 7.8526* is off its grid}}}
+
+test check-10 {RST_N never released fails} -body {
+    failure {cacsync::sequencer_check [write_sequence held.dat cacsync::sequencer_expected reset_held]}
+} -match glob -result {*held.dat: RST_N is never released}
+
+test check-11 {RST_N high from the start fails} -body {
+    failure {cacsync::sequencer_check [write_sequence high.dat cacsync::sequencer_expected reset_high]}
+} -match glob -result {*high.dat: RST_N does not start low}
+
+test check-12 {a clock that never rises fails} -body {
+    failure {cacsync::sequencer_check [write_sequence dead.dat cacsync::sequencer_expected clock_dead]}
+} -match glob -result {*dead.dat: the clock never rises}
 
 removeDirectory sequencer_work
 cleanupTests
