@@ -30,7 +30,7 @@ proc datasheet::model_amplitude {model image t0 amplitude frequency theta} {
     variable periods
     set clocks [expr {$cacsync::model_settle_clocks + 8 * $periods + 2}]
     set path [cacsync::model_run $model $image sweep $clocks $amplitude $frequency $theta 0]
-    set from [expr {$t0 + $cacsync::model_settle_clocks * 1.25e-6}]
+    set from [expr {$t0 + $cacsync::model_settle_clocks * $cacsync::lo_period / 8}]
     lassign [cacsync::record_means $path $from $periods] i_means q_means
     set square 0.0
     foreach i $i_means q $q_means {
@@ -108,7 +108,7 @@ cacsync::main datasheet_plots.tcl {
     set clocks [expr {$cacsync::model_settle_clocks + 16 + 2}]
     set path [cacsync::model_run $model $image ripple $clocks 1.0 100e3 30 0]
     lassign [cacsync::read_transient $path 2] i_wave q_wave
-    set from [expr {$t0 + $cacsync::model_settle_clocks * 1.25e-6}]
+    set from [expr {$t0 + $cacsync::model_settle_clocks * $cacsync::lo_period / 8}]
     set last [expr {$from + $cacsync::lo_period}]
     set stop [expr {$from + 2 * $cacsync::lo_period}]
     set i_mean [cacsync::average {*}$i_wave $last $stop]
