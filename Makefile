@@ -18,7 +18,7 @@ BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 CONFIGS := signoff/cacsync.toml signoff/mixer_core.toml
 
 .PHONY: all netlists rtl bench-inputs layout extract layout-png flow flow-png detect datasheet-plots test tcltest seq-check seq-bench signoff clean
-.PHONY: crossings mismatch input-range
+.PHONY: crossings mismatch input-range convergence
 
 all: netlists rtl bench-inputs layout extract
 
@@ -138,6 +138,37 @@ mismatch: all
 input-range: all
 	@status=0; signoff sim benches/characterisation.toml input_high input_low --corner tt,ss --out build/input-range \
 	    > build/input-range.txt 2>&1 || status=$$?; cat build/input-range.txt; exit $$status
+
+# Outside CI: every bench that reads a small difference once more at tt, at ten times CI's
+# tolerance (benches/convergence.toml). The mixer and OTA decks set their own reltol, so their
+# tight copies are made here from the CI decks with that one value changed. The 1 nF copies
+# of the mixer deck hold the summing nodes ten times harder. The copies sit in build/ itself,
+# where their decks' includes of ../build/xschem still resolve.
+CONVERGENCE_DECKS := $(addprefix build/,mixer_tight.sp ota_settle_tight.sp mixer_1nf.sp mixer_1nf_tight.sp)
+CONVERGENCE_BENCHES := detect_tight tones_tight linearity_tight startup_tight supply_tight \
+    mixer mixer_tight mixer_1nf mixer_1nf_tight ota_settle_tight clkdrv_skew_tight
+
+convergence: all $(CONVERGENCE_DECKS)
+	@status=0; signoff sim benches/convergence.toml $(CONVERGENCE_BENCHES) --corner tt --out build/convergence \
+	    > build/convergence.txt 2>&1 || status=$$?; cat build/convergence.txt; exit $$status
+
+# Each copy must differ from its source in exactly the lines named, or it is not made.
+define tighten
+sed 's/^\(\.options .*\)reltol=1e-4/\1reltol=1e-5/' $< > $@
+@test "$$(diff $< $@ | grep -c '^>')" = 1 || { rm -f $@; echo "$<: no .options line with reltol=1e-4"; exit 1; }
+endef
+
+build/%_tight.sp: benches/%.sp
+	@mkdir -p build
+	$(tighten)
+
+build/mixer_1nf_tight.sp: build/mixer_1nf.sp
+	$(tighten)
+
+build/mixer_1nf.sp: benches/mixer.sp
+	@mkdir -p build
+	sed -e 's/^\(Cbench[pn] .*\) 100p$$/\1 1n/' -e 's/100e-12\*/1e-9*/' $< > $@
+	@test "$$(diff $< $@ | grep -c '^>')" = 5 || { rm -f $@; echo "$<: bench capacitor not found in 5 lines"; exit 1; }
 
 clean:
 	rm -rf build

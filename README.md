@@ -122,6 +122,7 @@ the pending list.
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`), outside CI |
 | `make mismatch` | detect and linearity at five mismatch samples at tt (`benches/characterisation.toml`), outside CI |
 | `make input-range` | detect at tt and ss with the source common mode 0.25 V above and below VCM, outside CI |
+| `make convergence` | every bench that reads a small difference once more at tt with reltol ten times tighter than CI's (`benches/convergence.toml`), and the mixer bench with 1 nF summing-node capacitors, outside CI (about 35 min of CPU). The startup bench stops there with a time step too small (design notes, Solver share of small differences) |
 
 `.ci/run` installs what CI needs on a fresh machine and calls `make test`.
 
