@@ -18,7 +18,7 @@ BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 CONFIGS := signoff/cacsync.toml signoff/mixer_core.toml
 
 .PHONY: all netlists rtl bench-inputs layout extract layout-png flow flow-png detect datasheet-plots test tcltest seq-check seq-bench signoff clean
-.PHONY: crossings mismatch input-range
+.PHONY: crossings mismatch input-range transistor-beat
 
 all: netlists rtl bench-inputs layout extract
 
@@ -38,6 +38,10 @@ bench-inputs: $(BENCH_INPUTS)
 # CLK and RST_N events: RST_N released in tick 26, 1400 CLK cycles
 build/bench/clock_detect.txt: scripts/clock_source.tcl | build/bench
 	tclsh $< $@ 26 1400
+
+# beat bench: 880 sample clocks of 16 ticks and a few to spare
+build/bench/clock_beat.txt: scripts/clock_source.tcl | build/bench
+	tclsh $< $@ 26 14200
 
 # startup bench: RST_N released in tick 400, one sample clock after the last supply ramp
 build/bench/clock_startup.txt: scripts/clock_source.tcl | build/bench
@@ -138,6 +142,12 @@ mismatch: all
 input-range: all
 	@status=0; signoff sim benches/characterisation.toml input_high input_low --corner tt,ss --out build/input-range \
 	    > build/input-range.txt 2>&1 || status=$$?; cat build/input-range.txt; exit $$status
+
+# The beat of a 101 kHz input on the transistors at tt: full and half scale at reltol 1e-4 and
+# full scale at the deck's own 1e-3. Each run takes 1.5 to 2 hours of one core.
+transistor-beat: all build/bench/clock_beat.txt
+	@status=0; signoff sim benches/beat.toml beat_full beat_half beat_full_coarse --corner tt --out build/beat \
+	    > build/beat.txt 2>&1 || status=$$?; cat build/beat.txt; exit $$status
 
 clean:
 	rm -rf build
