@@ -144,7 +144,7 @@ input-range: all
 	    > build/input-range.txt 2>&1 || status=$$?; cat build/input-range.txt; exit $$status
 
 # The beat of a 101 kHz input on the transistors at tt: full and half scale at reltol 1e-4 and
-# full scale at the deck's own 1e-3. Each run takes 1.5 to 2 hours of one core.
+# full scale at the deck's own 1e-3. On three cores they take about 1 h 40 min of wall.
 transistor-beat: all build/bench/clock_beat.txt
 	@status=0; signoff sim benches/beat.toml beat_full beat_half beat_full_coarse --corner tt --out build/beat \
 	    > build/beat.txt 2>&1 || status=$$?; cat build/beat.txt; exit $$status
