@@ -18,7 +18,7 @@ BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 CONFIGS := signoff/cacsync.toml signoff/mixer_core.toml
 
 .PHONY: all netlists rtl bench-inputs layout extract layout-png flow flow-png detect datasheet-plots test tcltest seq-check seq-bench signoff clean
-.PHONY: crossings mismatch input-range convergence
+.PHONY: crossings mismatch input-range convergence transistor-beat
 
 all: netlists rtl bench-inputs layout extract
 
@@ -38,6 +38,10 @@ bench-inputs: $(BENCH_INPUTS)
 # CLK and RST_N events: RST_N released in tick 26, 1400 CLK cycles
 build/bench/clock_detect.txt: scripts/clock_source.tcl | build/bench
 	tclsh $< $@ 26 1400
+
+# beat bench: 880 sample clocks of 16 ticks and a few to spare
+build/bench/clock_beat.txt: scripts/clock_source.tcl | build/bench
+	tclsh $< $@ 26 14200
 
 # startup bench: RST_N released in tick 400, one sample clock after the last supply ramp
 build/bench/clock_startup.txt: scripts/clock_source.tcl | build/bench
@@ -169,6 +173,12 @@ build/mixer_1nf.sp: benches/mixer.sp
 	@mkdir -p build
 	sed -e 's/^\(Cbench[pn] .*\) 100p$$/\1 1n/' -e 's/100e-12\*/1e-9*/' $< > $@
 	@test "$$(diff $< $@ | grep -c '^>')" = 5 || { rm -f $@; echo "$<: bench capacitor not found in 5 lines"; exit 1; }
+
+# The beat of a 101 kHz input on the transistors at tt: full and half scale at reltol 1e-4 and
+# full scale at the deck's own 1e-3. On three cores they take about 1 h 40 min of wall.
+transistor-beat: all build/bench/clock_beat.txt
+	@status=0; signoff sim benches/beat.toml beat_full beat_half beat_full_coarse --corner tt --out build/beat \
+	    > build/beat.txt 2>&1 || status=$$?; cat build/beat.txt; exit $$status
 
 clean:
 	rm -rf build
