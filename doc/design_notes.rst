@@ -702,3 +702,259 @@ output headroom away moves the beat. The planted fault (``tests/faults/bias_vcm_
 is R3 at 60 um, which puts VCM at 3/8 of VDD. It fails beat_h3 at ss, where the supply is
 lowest, and the model still agrees with the transistors there (0.15%), so the model sees the
 fault through its gain curve rather than by losing track of the circuit.
+
+Solver share of small differences
+---------------------------------
+
+The whole-detector decks run at reltol 1e-3 (gear, KLU, xtrtol 7), which leaves an output
+error of some tens of microvolts that a run with no input does not remove. Every figure read
+from a small difference therefore shows its solver share on one case, tt, at a tolerance ten
+times tighter than CI's. Where the share is more than a fifth of its row's margin (the
+distance from the figure to its limit), the bench must run tighter in CI.
+
+``make convergence`` runs ``benches/convergence.toml`` at tt. Its whole-detector benches
+(detect_tight, tones_tight, linearity_tight, startup_tight, supply_tight) are CI's commands
+and record lengths with ``reltol=1e-4`` given to ``scripts/simulate.tcl``. The mixer and OTA
+decks set reltol 1e-4 in their own ``.options`` line, which wins over ``[spice]``, so make
+writes copies of them into ``build/`` with 1e-5 in that line and nothing else changed
+(mixer_tight, ota_settle_tight). clkdrv_skew has no line of its own and takes 1e-5 from the
+configuration's ``[spice]`` (clkdrv_skew_tight). The configuration runs the CI mixer deck as
+well (mixer), and it reads every digit as ``signoff/mixer_core.toml`` does although its own
+``[spice]`` says 1e-5, which shows that the deck's line is the one used.
+
+The CI figures are ``signoff sim signoff/cacsync.toml BENCH --corner tt`` at 1f9b0be (tones
+with ``--samples 0``, so that only the nominal circuit runs) and ``signoff sim
+signoff/mixer_core.toml mixer --corner tt``. The tight figures are ``signoff sim
+benches/convergence.toml BENCH_tight --corner tt`` with the configuration of 3fee593. Every
+whole-detector figure is from the schematics with mixer_core extracted, and the mixer
+figures are from the extracted mixer_core alone. Every whole-detector run that finished
+passed its sequence check with no time-reversal line, except the start-up run described
+below.
+
+============================ ============ ========== ============ ========= ======== ======== =======
+Figure at tt                 CI tolerance Tight      Solver share Limit     Margin   Fifth    Tighter
+============================ ============ ========== ============ ========= ======== ======== =======
+detect vector error          0.3234%      0.3302%    +0.0068%     ≤ 1%      0.677%   0.135%   no
+detect I                     0.91754 V    0.91738 V  −0.16 mV     no row
+detect Q                     0.52788 V    0.52790 V  +0.02 mV     no row
+CLK edge to sample           0.8800 ns    0.8727 ns  −0.0073 ns   ≤ 5 ns    4.12 ns  0.82 ns  no
+300 kHz rejection            59.56 dB     59.45 dB   −0.11 dB     ≥ 40 dB   19.56 dB 3.91 dB  no
+500 kHz rejection            58.23 dB     58.20 dB   −0.03 dB     ≥ 40 dB   18.23 dB 3.65 dB  no
+compression                  0.0635%      0.0026%    −0.0609%     ≤ 0.2%    0.137%   0.027%   **yes**
+linearity offset             0.0534 mV    0.0504 mV  −0.0030 mV   no row
+start-up CM error, DVDD late 1.2859 mV    1.7067 mV  +0.421 mV    ≤ 50 mV   48.71 mV 9.74 mV  no
+same, step held to 5 ns      1.3799 mV    1.7687 mV  +0.389 mV    ≤ 50 mV   48.62 mV 9.72 mV  no
+INP-to-INN peak, DVDD late   0.3541 uA    0.3483 uA  −0.0058 uA   ≤ 5 uA    4.646 uA 0.929 uA no
+supply current with IREF     333.87 uA    333.81 uA  −0.06 uA     ≤ 900 uA  566.1 uA 113.2 uA no
+charge ratio                 +396.2 ppm   +394.7 ppm −1.5 ppm     ±2000 ppm 1604 ppm 321 ppm  no
+mixer C1                     944.634 fF   944.635 fF +0.001 fF    no row
+mixer C2                     667.065 fF   667.064 fF −0.001 fF    no row
+C2 against C1 top skew       −0.02 ps     +0.06 ps   +0.09 ps     ±0.4 ns   0.400 ns 0.080 ns no
+OTA settling                 112.35 ns    112.36 ns  +0.01 ns     ≤ 500 ns  387.6 ns 77.5 ns  no
+============================ ============ ========== ============ ========= ======== ======== =======
+
+CI's tolerance is reltol 1e-3 for the whole detector and 1e-4 for the blocks, and the tight
+one 1e-4 and 1e-5. The margin is taken from the CI figure.
+
+Compression is the one figure that must run tighter. Nearly all of the 0.063% that the
+linearity bench reads at tt is solver error, and at reltol 1e-4 it reads 0.0026%, which
+agrees with the +0.0027% that 81-clock records read at 1e-4 (e861400). The bench's three
+runs cost 2.1 times as much at 1e-4 (table below). It took 15 min in the CI run of d25f622,
+so at 1e-4 it would add about 16 min. Every other share is below a twentieth of its margin.
+The rejection figures, read from responses of about a millivolt, move by 0.11 dB at most.
+
+The start-up bench does not run at reltol 1e-4 as it stands. With both supplies together the
+run stopped at 58.24 us, and with VDD late at 40.04 us, each with "timestep too small" at
+node vdd. Both stops came in the clocked part, where the deck lets the step run free, after
+27 and 9 lines of "XSPICE time is behind vtime" from the sequencer's d_cosim, which no run
+at 1e-3 prints. The run with DVDD late went through but printed 121 time-reversal lines,
+although its switch sequence held. To read the share on clean runs we made a copy of the
+startup deck in which the step is held to 5 ns throughout (every ``set nostepsizelimit``
+made ``unset``). It ran DVDD late at tt at reltol 1e-3 and 1e-4 with no time-reversal line
+(``scripts/simulate.tcl`` with ``order=2`` under ``signoff sim`` at tt, in a configuration
+outside the repository with the cells and ``[spice]`` of ``benches/convergence.toml``). The
+two ways agree on a share of about +0.4 mV, far below a fifth of the margin. The peak
+current is read during the ramps, which every run passed, and with both supplies together it
+read 0.0866 uA against 0.0586 uA at 1e-3 before the run stopped.
+
+CPU time is user plus sys of each ``signoff sim``, one bench at a time on one core of a
+machine that other work kept busy. The block benches' few seconds are mostly signoff's own
+preparation.
+
+============================= ===== ============== ============== =======
+Bench                         Runs  CI tolerance   Tight          Ratio
+============================= ===== ============== ============== =======
+detect                        1     96 s           191 s          2.0
+tones                         4     367 s          796 s          2.2
+linearity                     3     323 s          668 s          2.1
+supply                        1     116 s          188 s          1.6
+startup                       3     873 s          214 s, stopped
+startup, DVDD late alone      1     about 290 s    515 s          1.8
+startup, step held, DVDD late 1     354 s          629 s          1.8
+mixer                         1     3.8 s          3.7 s
+ota_settle                    1     11.6 s         8.9 s
+clkdrv_skew                   1     7.6 s          6.5 s
+============================= ===== ============== ============== =======
+
+Mixer bench capacitor
+~~~~~~~~~~~~~~~~~~~~~
+
+The mixer bench holds each summing node with 100 pF, so a packet moves it by about 9 mV, and
+whatever capacitance sits on the summing node and on the bank's top-plate line keeps part of
+the charge. The configuration's mixer_1nf and mixer_1nf_tight are the mixer deck with 1 nF
+on each side (both bench capacitors and the three lines of the control block that repeat the
+value). The 10 pF and 10 nF rows come from the same kind of copy in a configuration outside
+the repository. All are at tt on the extracted mixer_core.
+
+=============== ======= ============ ============ ============
+Bench capacitor reltol  C1           C2           Charge ratio
+=============== ======= ============ ============ ============
+10 pF           1e-4    937.291 fF   666.842 fF   +7897 ppm
+100 pF (CI)     1e-4    944.634 fF   667.065 fF   +396.2 ppm
+100 pF          1e-5    944.635 fF   667.064 fF   +394.7 ppm
+1 nF            1e-4    945.380 fF   667.039 fF   −431.7 ppm
+1 nF            1e-5    945.383 fF   667.038 fF   −436.7 ppm
+10 nF           1e-4    945.455 fF   667.036 fF   −516.3 ppm
+=============== ======= ============ ============ ============
+
+C1 reads low by about 90 fF times the summing-node step (0.82 fF at 100 pF, 0.08 fF at 1
+nF), so it closes on 945.46 fF as the bench capacitor grows. C2 hardly moves, which we read
+as two parasitics cancelling. C2 dumps onto nodes that already hold C1's packet, so its top
+plates end 2.7 mV below VCMI while the summing nodes step 6.7 mV up, and the top-plate and
+summing-node capacitances take charge of opposite sign. With 100 pF the bench therefore
+reads the C2/C1 ratio about 830 ppm above a stiff summing node at tt (+396 ppm against −432
+ppm at 1 nF and −516 ppm at 10 nF). In the detector the OTA holds the summing nodes, so the
+larger capacitors are the closer case. The charge_ratio row holds with either, and the
+solver share at 1 nF is −5 ppm.
+
+Beat on the transistors
+-----------------------
+
+The model's beat_h3 had never been set beside the transistors, so we ran the whole detector
+for 880 sample clocks at tt with a 101 kHz input at θ = 0 (``make transistor-beat``, which
+runs ``benches/beat.toml`` outside CI). The testbench is the detect testbench with a CLK and
+RST_N file long enough for 880 clocks, and each run goes through the same runner and
+switch-sequence check as the CI runs. ``scripts/beat.tcl`` takes the means of 100 whole LO
+periods of I and of Q from t0 + 64 clocks, which is exactly one period of the 1 kHz beat, and
+reads the beat's harmonics from them. Full scale (2 Vpp) and half scale ran at reltol 1e-4,
+and full scale ran again at the deck's own 1e-3 to show the solver's share. All three runs
+are ``signoff sim`` of beat_full, beat_half and beat_full_coarse at 4a144e0, on the schematic
+with mixer_core extracted, and all three passed their switch-sequence check.
+
+============ =========== =========== =========== =========== =========== ===========
+Harmonic     Full, 1e-4  Full, 1e-4  Half, 1e-4  Half, 1e-4  Full, 1e-3  Full, 1e-3
+             I           Q           I           Q           I           Q
+============ =========== =========== =========== =========== =========== ===========
+H1           1.0570 V    1.0570 V    0.52851 V   0.52853 V   1.0571 V    1.0571 V
+H2           −97.8 dBc   −103.2 dBc  −116.8 dBc  −120.2 dBc  −109.2 dBc  −110.5 dBc
+H3           −86.1 dBc   −86.3 dBc   −102.0 dBc  −101.5 dBc  −83.4 dBc   −83.1 dBc
+H4           −102.5 dBc  −108.6 dBc  −123.0 dBc  −131.2 dBc  −121.3 dBc  −128.4 dBc
+H5           −92.3 dBc   −91.8 dBc   −115.0 dBc  −116.2 dBc  −89.8 dBc   −89.8 dBc
+============ =========== =========== =========== =========== =========== ===========
+
+The transistors' third harmonic at full scale is −86.1 dBc (the worse of I and Q), against
+−108.0 dBc from the model at tt in the CI run of d25f622 (−102.0 dBc at ss and −110 dBc at
+ff, model). The transistors are therefore 22 dB worse than the model says, and still 26 dB
+inside the −60 dBc row and 14 dB inside the −72 dBc stretch. Only tt was run on the
+transistors, so the ss figure, where the model is worst, is not known on them.
+
+The third harmonic is a term of the circuit and not a floor of the run. At half scale it falls
+from −86.1 to −101.5 dBc, by 15.6 dB, or from 52 µV to 4.4 µV. A cubic falls by 12 dB in dBc as
+the level halves, while a floor that stays in volts would rise by 6 dB in dBc. The fall is
+steeper than a cubic's, so a fifth-order part adds to it, and H5 indeed falls by 23.1 dB, close
+to the 24 dB of a fifth-order term. H1 is 1.0570 V against 1.0601 V for an ideal detector (G0
+times the integrator's response at 1 kHz and the 10 µs mean), which is the −0.29% gain loss
+that the detect testbench reads too. The model carries the OTA's gain against its swing from
+the blocks run, so the level-dependent part that the transistors show comes from something in
+the whole detector that the model leaves out. We have not looked for it.
+
+The solver's share was read from the difference of the two full-scale runs, taken as vectors of
+each harmonic. For H3 the difference is 20 µV in I and 24 µV in Q (−94.6 and −92.9 dBc), and
+the H3 figures move by 2.7 and 3.2 dB between 1e-3 and 1e-4. If the solver's error falls
+tenfold with reltol (the linearity bench's expansion fell from +0.06% at 1e-3 to +0.003% at
+1e-4 at e861400), the 1e-4 figures carry about 2.4 µV of it, which is ±0.4 dB on H3. H5 at 1e-3
+is mostly the solver, since its component turns over by about 180° between the two runs with a
+60 µV (−85 dBc) difference. The 1e-4 figure of H5 can then still be off by about ±2.5 dB, and
+the 1e-3 figure of H5 should not be used. A run at 1e-5 would check the tenfold assumption, and
+it has not been made. Starting the window at t0 + 72 or t0 + 76 clocks instead of t0 + 64 moves
+H3 and H5 by less than 0.1 dB at either level, so the integrator's start does not reach them.
+
+================================= ============= ========= ========== ==================
+Run                               Time points   ngspice   Sequence   Peak memory of the
+                                                CPU       check CPU  sequence check
+================================= ============= ========= ========== ==================
+full scale, reltol 1e-4           558,338       94.1 min  1.3 min    3.5 GB
+half scale, reltol 1e-4           546,671       90.3 min  1.4 min    3.3 GB
+full scale, reltol 1e-3           305,238       49.5 min  0.8 min    1.8 GB
+================================= ============= ========= ========== ==================
+
+The three runs took 1 h 36 min of wall on three cores and 238.6 min of CPU in all (user plus
+sys). The tighter tolerance costs 1.8 times the time points and 1.9 times the CPU of the
+deck's own. Each run's sequence.dat (the 21 driver outputs at every time point) is 423 MB at
+reltol 1e-4, and the switch-sequence check holds about eight times that in memory while it
+reads the file.
+
+Switch-sequence check and the timing copies
+-------------------------------------------
+
+The check of the switch sequence now lives in ``scripts/cacsync_sequence.tcl``, apart from
+the waveform arithmetic of ``scripts/cacsync_measure.tcl``, which it sources. It holds the
+21 phase lines, the weight table, the expected state of every tick, the pairs that need a
+one-tick gap, the check of the bridged lines that ``scripts/seq_check.tcl`` runs, and the
+check of the driver outputs that ``scripts/simulate.tcl`` runs on every whole-detector run.
+A new chop line is taught to the check in that one file. Its messages and figures did not
+change. The detect bench at tt (``signoff sim`` at f470335, schematic with mixer_core
+extracted) passed its sequence check with no reversal line and read 0.880 ns from CLK to
+sample and a vector error of 0.323%. Its test suite gives every kind of miss a record of its
+own, written with the expected lines mutated: a wrong state in a tick, two switches of a pair
+closed together or in adjacent ticks, a top plate that does not open one tick before its
+input switch, an edge late, early, lost, extra or the wrong way, a swapped or unknown sign,
+and a record too short to hold the sampling edge. A record with the wrong column count, a
+field that is not a number, a single row, time running backwards or a missing file fails.
+
+The detector's timing has one home, ``benches/detector.inc`` (fclk, nrst, tick0, nslots, and
+from them te0, t0 and the record's end), but copies of it are typed into other files because
+command lines, testbenches and the flow cannot read a SPICE deck. ``tests/timing.test``
+evaluates the deck's parameters and compares every copy with them:
+
+====================================== ===================================================
+Copy                                   Rule
+====================================== ===================================================
+Window starts on the command lines     t0 plus whole sample clocks (detect, tones,
+                                       linearity, model), or after t0 (supply)
+Window ends                            inside every record that the script reads, with
+                                       each run's own nslots
+Model bench's record length            the nslots of its detect run
+Makefile, detect event file            RST_N in tick nrst, enough cycles for the longest
+                                       record (33 clocks)
+Startup deck and its event file        same fclk, tick0 and slot, RST_N one sample clock
+                                       after the last ramp and in the Makefile's tick,
+                                       enough cycles
+Model testbench                        TICK, NRST and TICK0
+Sequencer and reset testbenches, flow  the CLK period
+Sequencer, OTA and integrator decks    fclk, tick and slot
+Scripts                                lo_period, the model script's sample clock, the
+                                       datasheet's windows, and the OTA settling window
+                                       (from the dump to the DCI edge 8 ticks later)
+====================================== ===================================================
+
+The test fails when a file or a copy is missing, and it edits copies of the files in a
+temporary folder to show that each kind of disagreement is caught. A deck with nrst moved to
+27, for example, gives eleven disagreements, one for each window, the Makefile and the model
+testbench. The datasheet script now takes its sample-clock period from ``lo_period``.
+
+Model against the transistors: what is still open
+-------------------------------------------------
+
+The model does not carry the dump's spike yet. At tick 0 of every slot the bank, the reset
+Cd and the CMFB capacitors join the summing nodes before the OTA answers, and the output dips
+by about a fifth before it recovers with the OTA's 13 ns. The period means of the
+transistors take in the dip's area and the model's staircase does not, which is most of the
+0.22% between them (agree_pct 0.221% at tt, model bench at 8561f60, model and schematic with
+mixer_core extracted). The dip is set by the old output, through Cd, and by the new packet,
+through the bank's charge, and the block run that carries it has to give both areas. The
+linearity bench still runs at reltol 1e-3, so the model's level dependence has not been set
+beside a converged figure at ss and ff. The transistors' beat H3 (−86.1 dBc at tt) is 22 dB
+above the model's, and the DC compression at 1e-4 (+0.0026% at tt) is too small for a
+static cubic to explain it, since such a cubic would give about −103 dBc. The term acts on
+the slow output but not in a way that a constant output shows, and it has not been found.

@@ -152,3 +152,60 @@ A review of the corners, layout and model work added S1 and S2, listed last.
      - ``tests/runs.test`` (a correct sequence, late edges, a lost edge, a glitch between
        tick centres, garbled and missing inputs, reversal lines with and without a good
        sequence); ``reversal_lines`` printed by every whole-detector run.
+
+Fourth round: the landed detector read against its model
+---------------------------------------------------------
+
+With every row met, the landed detector was read against its model by a reviewer with no part
+in it, from the cells' netlists, the extracted mixer_core, the benches, the model and the tt
+detect record, and then from ss and ff records and 81-clock records at tt made with the
+detect bench. U1 is not repaired yet, and U2's repair belongs to the drawing of the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - U1
+     - At tick 0 the bank, the reset Cd and the CMFB capacitors join the summing nodes
+       before the OTA answers, so the output dips by about a fifth and recovers with the
+       OTA's 13 ns. The period means take in the dip's area and the model's staircase does
+       not. On the tt record the held values (tick 7.5) read I 0.185% and Q 0.193% above
+       the period means, which is most of the model's 0.22% gap.
+     - high
+     - The model is to carry the dip's area per dump from a block run at the corner. Not
+       built yet, so model_agreement still has 0.05% of margin at ss.
+     - None yet. agree_pct at every corner in CI shows the gap as it stands (0.221% at tt
+       in a model bench run at 8561f60, model and schematic).
+   * - U2
+     - The extracted array couples T1 into SUMN with 0.636 fF against 0.068 fF into SUMP,
+       a step of about 0.7 mV on the output at every sampling edge. It cancels over an LO
+       period to about 0.05 mV of offset, which is not chopped.
+     - medium
+     - Route mixer_core so that SUMP and SUMN see each line alike, when the channel is
+       drawn.
+     - Not run yet. The step at tick 14 on a detect record, before and after the new
+       routing.
+   * - U3
+     - The mixer bench holds its summing nodes with 100 pF, so the island and
+       summing-node capacitance keep part of each packet.
+     - low
+     - The bench was rerun with 1 nF.
+     - ``make convergence`` (mixer against mixer_1nf): c1 reads 0.08% low at 100 pF, c2
+       does not move, and the charge ratio reads about 830 ppm high (design notes, Solver
+       share of small differences). The CI bench still holds 100 pF.
+   * - U4
+     - The linearity bench's +0.063% of expansion is the solver's, and the same output
+       error weighs on every small reading.
+     - high
+     - Every bench that reads a small difference shows its solver share at a tenfold
+       tighter tolerance, and runs tighter where the share passes a fifth of its row's
+       margin.
+     - ``make convergence`` at tt: only compression passes that bound (share −0.061%
+       against 0.027%), and the linearity bench still runs at reltol 1e-3 in CI, which
+       ``signoff/pending`` lists. ``make transistor-beat`` sets the beat on the
+       transistors beside the model's.
