@@ -145,12 +145,11 @@ input-range: all
 
 # Outside CI: every bench that reads a small difference once more at tt, at ten times CI's
 # tolerance (benches/convergence.toml). The mixer and OTA decks set their own reltol, so their
-# tight copies are made here from the CI decks with that one value changed. The 1 nF copies
-# of the mixer deck hold the summing nodes ten times harder. The copies sit in build/ itself,
-# where their decks' includes of ../build/xschem still resolve.
-CONVERGENCE_DECKS := $(addprefix build/,mixer_tight.sp ota_settle_tight.sp mixer_1nf.sp mixer_1nf_tight.sp)
+# tight copies are made here from the CI decks with that one value changed. The copies sit in
+# build/ itself, where their decks' includes of ../build/xschem still resolve.
+CONVERGENCE_DECKS := $(addprefix build/,mixer_tight.sp ota_settle_tight.sp)
 CONVERGENCE_BENCHES := detect_tight tones_tight linearity_tight startup_tight supply_tight \
-    mixer mixer_tight mixer_1nf mixer_1nf_tight ota_settle_tight clkdrv_skew_tight
+    mixer_tight ota_settle_tight clkdrv_skew_tight
 
 convergence: all $(CONVERGENCE_DECKS)
 	@status=0; signoff sim benches/convergence.toml $(CONVERGENCE_BENCHES) --corner tt --out build/convergence \
@@ -165,14 +164,6 @@ endef
 build/%_tight.sp: benches/%.sp
 	@mkdir -p build
 	$(tighten)
-
-build/mixer_1nf_tight.sp: build/mixer_1nf.sp
-	$(tighten)
-
-build/mixer_1nf.sp: benches/mixer.sp
-	@mkdir -p build
-	sed -e 's/^\(Cbench[pn] .*\) 100p$$/\1 1n/' -e 's/100e-12\*/1e-9*/' $< > $@
-	@test "$$(diff $< $@ | grep -c '^>')" = 5 || { rm -f $@; echo "$<: bench capacitor not found in 5 lines"; exit 1; }
 
 # The beat of a 101 kHz input on the transistors at tt: full and half scale at reltol 1e-4 and
 # full scale at the deck's own 1e-3. On three cores they take about 1 h 40 min of wall.

@@ -4,8 +4,8 @@
 .include ../build/xschem/mixer_core.spice
 .options method=gear reltol=1e-4
 
-* The bench capacitor is 100 pF per side, far larger than a bank, so the summing nodes move
-* only millivolts. The control block below repeats that value.
+* The bench capacitor is 1 nF per side, a thousand times a bank, so the island's and summing
+* node's own 60 to 90 fF keep under 0.01% of a packet. The control block below repeats that value.
 .param edge=0.5n
 
 * supplies and references
@@ -20,8 +20,8 @@ Rinp sourcep inp 1k
 Rinn sourcen inn 1k
 
 * summing nodes
-Cbenchp sump vcmi 100p
-Cbenchn sumn vcmi 100p
+Cbenchp sump vcmi 1n
+Cbenchn sumn vcmi 1n
 Rbiasp sump vcmi 1G
 Rbiasn sumn vcmi 1G
 
@@ -77,8 +77,8 @@ end
 * node, so its swing is the input plus the summing node's final offset from VCMI, not just the step.
 let step1 = after1 - before1
 let step2 = after2 - before2
-let q_c1_fc = -100e-12*step1*1e15
-let q_c2_fc = 100e-12*step2*1e15
+let q_c1_fc = -1e-9*step1*1e15
+let q_c2_fc = 1e-9*step2*1e15
 let c1_ff = q_c1_fc/(input1 + after1)
 let c2_ff = q_c2_fc/(input2 - after2)
 * kit unit at tt: 54 fF of area plus 0.96 fF of perimeter
@@ -87,7 +87,7 @@ let c2_units = c2_ff/54.96
 let c1_err_pct = 100*(c1_ff/(17*54.96) - 1)
 let c2_err_pct = 100*(c2_ff/(12*54.96) - 1)
 let ratio_err_ppm = 1e6*((c2_ff/c1_ff)/(12/17) - 1)
-let cm_charge_c1_fc = 100e-12*(cmafter1 - cmbefore1)*1e15
+let cm_charge_c1_fc = 1e-9*(cmafter1 - cmbefore1)*1e15
 print input1 q_c1_fc q_c2_fc c1_ff c2_ff c1_units c2_units c1_err_pct c2_err_pct ratio_err_ppm cm_charge_c1_fc meas_failures
 .endc
 .end

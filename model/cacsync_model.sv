@@ -5,7 +5,10 @@
 // aperture away from that edge (s is +1 or -1 by the input line that is closed). When DCI
 // rises it dumps the charge of the bank whose D line is high into the damped integrator,
 // with the OTA's finite gain at the new output, slewing and settling, and kT/C and OTA noise
-// from a seeded generator.
+// from a seeded generator. Each dump also carries the output's spike: the bank, the reset Cd
+// and the CMFB capacitors join the summing nodes before the OTA answers, so the output dips
+// and recovers. Its area, linear in the old output and the step, goes out as a pulse one
+// settling constant wide at the DCI rise, so that means over whole LO periods take it in.
 //
 // The parameters come from a table named by +cacsync_params=PATH, one "name value" per line
 // (gain rows are "gain VOUT A", in increasing VOUT). +cacsync_noise=0 turns the noise off and
@@ -37,6 +40,9 @@ module cacsync_model (
     real tau, slew;             // OTA small-signal settling constant (s), output slew (V/s)
     real temperature;           // K, for kT/C
     real ota_sigma;             // OTA noise as a white input sample error, rms (V)
+    real spike_none;            // spike area per volt of old output, no bank dumping (s)
+    real spike_old[1:2];        // the same with bank 1 or 2 dumping (s)
+    real spike_step[1:2];       // spike area per volt of that bank's output step (s)
     real gain_vout[MAX_GAIN_ROWS], gain_value[MAX_GAIN_ROWS];
     int  gain_rows;
 
@@ -61,7 +67,7 @@ module cacsync_model (
         string path, name, line;
         int    file, fields;
         real   value, second;
-        logic [9:0] seen;
+        logic [14:0] seen;
 
         if (!$value$plusargs("cacsync_params=%s", path))
             fail("no +cacsync_params=PATH");
@@ -99,6 +105,11 @@ module cacsync_model (
             else if (name == "slew")      begin slew = value;         seen[7] = 1'b1; end
             else if (name == "temp_k")    begin temperature = value;  seen[8] = 1'b1; end
             else if (name == "ota_sigma") begin ota_sigma = value;    seen[9] = 1'b1; end
+            else if (name == "spike_none")  begin spike_none = value;    seen[10] = 1'b1; end
+            else if (name == "spike_old1")  begin spike_old[1] = value;  seen[11] = 1'b1; end
+            else if (name == "spike_old2")  begin spike_old[2] = value;  seen[12] = 1'b1; end
+            else if (name == "spike_step1") begin spike_step[1] = value; seen[13] = 1'b1; end
+            else if (name == "spike_step2") begin spike_step[2] = value; seen[14] = 1'b1; end
             else fail({"unknown parameter ", name});
         end
         $fclose(file);
@@ -225,8 +236,9 @@ module cacsync_model (
     always @(negedge ph[DCI]) window = $realtime * 1e-12 - dci_rise;
 
     always @(posedge ph[DCI]) begin
-        real q, ck;
-        int  channel, bank;
+        real q, ck, old;
+        real area[2];
+        int  channel, bank, dumping;
         logic [1:0] d;
 
         dci_rise = $realtime * 1e-12;
@@ -234,16 +246,31 @@ module cacsync_model (
             d = channel == 0 ? {ph[DI2], ph[DI1]} : {ph[DQ2], ph[DQ1]};
             q = ktc_charge(cd);
             ck = 0.0;
+            dumping = 0;
             for (bank = 1; bank <= 2; bank++)
                 if (d[bank - 1]) begin
                     q = q + charge[channel][bank] + ktc_charge(c_bank[bank]);
                     ck = c_bank[bank];
+                    dumping = bank;
                 end
-            if (ph[RST] || window <= 0.0)
+            old = vout[channel];
+            area[channel] = 0.0;
+            if (ph[RST] || window <= 0.0) begin
                 vout[channel] = 0.0;
-            else
-                vout[channel] = dump(vout[channel], q, ck, window);
+            end else begin
+                vout[channel] = dump(old, q, ck, window);
+                if (dumping == 0)
+                    area[channel] = spike_none * old;
+                else
+                    area[channel] = spike_old[dumping] * old +
+                                    spike_step[dumping] * (vout[channel] - old);
+            end
         end
+
+        // spike, then the settled output
+        outi = vout[0] + area[0] / tau;
+        outq = vout[1] + area[1] / tau;
+        #(tau * 1e12);
         outi = vout[0];
         outq = vout[1];
     end

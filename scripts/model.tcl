@@ -31,6 +31,15 @@ cacsync::main model.tcl {
     lassign [cacsync::settled_iq [file join $directory detect detect.dat] $start $periods] \
         circuit_i circuit_q
     set model_amplitude [expr {hypot($model_i, $model_q)}]
+
+    # level dependence as the linearity bench reads it, 2 Vpp against 0.2 Vpp at theta = 0;
+    # with its noise off the model gives exactly zero with no input, so no zero run is needed
+    foreach level {full low} amplitude {1.0 0.1} {
+        set path [cacsync::model_run $model $image $level $clocks $amplitude 100e3 0 0]
+        lassign [cacsync::settled_iq $path $start $periods] i q
+        set response($level) [expr {hypot($i, $q)}]
+    }
+    set level_change [expr {100.0 * ($response(full) / (10.0 * $response(low)) - 1.0)}]
     set circuit_amplitude [expr {hypot($circuit_i, $circuit_q)}]
     set degrees [expr {180.0 / acos(-1.0)}]
 
@@ -63,5 +72,7 @@ cacsync::main model.tcl {
         circuit_gain_err_pct [expr {100.0 * ($circuit_amplitude / $cacsync::g0 - 1.0)}] \
         model_phase_err_deg [expr {atan2($model_q, $model_i) * $degrees - 30.0}] \
         circuit_phase_err_deg [expr {atan2($circuit_q, $circuit_i) * $degrees - 30.0}] \
-        noise_uv [expr {1e6 * $noise / $model_amplitude}]
+        noise_uv [expr {1e6 * $noise / $model_amplitude}] \
+        compression_pct [expr {abs($level_change)}] \
+        level_change_pct $level_change
 }

@@ -79,4 +79,120 @@ test ota-sigma-1 {nominal units: the sample error is 14.14 times the in-band noi
     near $sigma 14.14e-6 0.01e-6
 } -result 1
 
+# dump spike
+
+# A record in the spike deck's slot pattern: each dump holds its new output plus a pulse of
+# the given area for 20 ns from the rise, every edge 1 ps wide.
+proc spike_record {name outputs areas} {
+    set start 1e-6
+    set slot 1.25e-6
+    set width 20e-9
+    set rows [list "0 [lindex $outputs 0]"]
+    foreach k {1 2 3 4 5} {
+        set rise [expr {$start + $k * $slot}]
+        set before [lindex $outputs [expr {$k - 1}]]
+        set after [lindex $outputs $k]
+        set top [expr {$after + [lindex $areas [expr {$k - 1}]] / $width}]
+        lappend rows "[expr {$rise - 1e-12}] $before" "$rise $top" \
+            "[expr {$rise + $width - 1e-12}] $top" "[expr {$rise + $width}] $after"
+    }
+    lappend rows "[expr {$start + 6 * $slot}] [lindex $outputs end]"
+    makeFile [join $rows \n] $name
+}
+
+# Outputs of the five dumps by the model's equation with an ideal OTA, and the areas that
+# known coefficients give them.
+proc spike_case {c1 c2 cf cd spike vin} {
+    set outputs [list 0.0]
+    set areas {}
+    foreach bank {1 2 0 2 1} sign {1 1 0 -1 1} {
+        set old [lindex $outputs end]
+        set q [expr {$bank == 1 ? $sign * $c1 * $vin : ($bank == 2 ? $sign * $c2 * $vin : 0.0)}]
+        set new [expr {($cf * $old + $q) / ($cf + $cd)}]
+        if {$bank == 0} {
+            lappend areas [expr {[dict get $spike spike_none] * $old}]
+        } else {
+            lappend areas [expr {[dict get $spike spike_old$bank] * $old +
+                                 [dict get $spike spike_step$bank] * ($new - $old)}]
+        }
+        lappend outputs $new
+    }
+    list $outputs $areas
+}
+
+set spike_known {spike_none 1e-9 spike_old1 -2e-9 spike_step1 -3e-8 spike_old2 -1.5e-9
+                 spike_step2 -2.5e-8}
+set ideal_gain {{-4 1e12} {4 1e12}}
+
+test spike-readings-1 {outputs at tick 7.5 and pulse areas read back from a record} -body {
+    set outputs {0.001 0.3 0.5 0.42 0.13 0.42}
+    set areas {-8e-9 -5e-9 6e-10 6e-9 -8e-9}
+    set path [spike_record spike_known.dat $outputs $areas]
+    lassign [cacsync::spike_readings $path 1e-6 1.25e-6 78.125e-9] read_outputs read_areas
+    concat [lmap a $outputs b $read_outputs {near $a $b 1e-12}] \
+        [lmap a $areas b $read_areas {near $a $b [expr {1e-3 * abs($a)}]}]
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test spike-readings-2 {a record that ends before the last dump's reading fails} -body {
+    set path [makeFile "0 0\n5e-6 0.1\n6e-6 0.2" spike_short.dat]
+    cacsync::spike_readings $path 1e-6 1.25e-6 78.125e-9
+} -returnCodes error -match glob -result {*lies outside the data*}
+
+test spike-readings-3 {a missing record fails} -body {
+    cacsync::spike_readings [file join $cases no_such_spike.dat] 1e-6 1.25e-6 78.125e-9
+} -returnCodes error -match glob -result {*no_such_spike.dat*}
+
+test spike-fit-1 {known coefficients and packets come back; an input-free step cancels} -body {
+    set positive [spike_case 17e-15 12e-15 47e-15 8e-15 $spike_known 1.0]
+    set negative [spike_case 17e-15 12e-15 47e-15 8e-15 $spike_known -1.0]
+    # the same 1 mV step and 1e-12 V s of area in every slot of both runs
+    set positive [list [lmap v [lindex $positive 0] {expr {$v + 1e-3}}] \
+                      [lmap a [lindex $positive 1] {expr {$a + 1e-12}}]]
+    set negative [list [lmap v [lindex $negative 0] {expr {$v + 1e-3}}] \
+                      [lmap a [lindex $negative 1] {expr {$a + 1e-12}}]]
+    set fit [cacsync::spike_fit $positive $negative 1.0 47e-15 8e-15 $ideal_gain]
+    set known [dict merge $spike_known {c1 17e-15 c2 12e-15}]
+    lmap name [dict keys $known] {
+        near [dict get $fit $name] [dict get $known $name] [expr {1e-9 * abs([dict get $known $name])}]
+    }
+} -result {1 1 1 1 1 1 1}
+
+test spike-fit-2 {finite OTA gain is taken out of the packets} -body {
+    # the model's equation with A = 1000 everywhere, solved for the outputs
+    set a 1000.0
+    set outputs [list 0.0]
+    foreach bank {1 2 0 2 1} sign {1 1 0 -1 1} {
+        set old [lindex $outputs end]
+        set ck [expr {$bank == 1 ? 17e-15 : ($bank == 2 ? 12e-15 : 0.0)}]
+        set q [expr {$sign * $ck}]
+        lappend outputs [expr {(47e-15 * $old * (1 + 1 / $a) + $q) /
+                               ((55e-15) * (1 + 1 / $a) + $ck / $a)}]
+    }
+    set areas {1e-9 1e-9 1e-9 1e-9 1e-9}
+    set negative [list [lmap v $outputs {expr {-$v}}] [lmap v $areas {expr {-$v}}]]
+    set fit [cacsync::spike_fit [list $outputs $areas] $negative 1.0 47e-15 8e-15 {{-4 1000} {4 1000}}]
+    list [near [dict get $fit c1] 17e-15 1e-24] [near [dict get $fit c2] 12e-15 1e-24]
+} -result {1 1}
+
+test spike-fit-3 {an output that never leaves zero cannot be fitted} -body {
+    set flat [list {0 0 0 0 0 0} {0 0 0 0 0}]
+    cacsync::spike_fit $flat $flat 1.0 47e-15 8e-15 $ideal_gain
+} -returnCodes error -match glob -result {*too near zero}
+
+test spike-fit-4 {two dumps of one bank that disagree fail} -body {
+    set positive [spike_case 17e-15 12e-15 47e-15 8e-15 $spike_known 1.0]
+    lassign $positive outputs areas
+    # the last C1 dump lands 2% high
+    lset outputs 5 [expr {(47e-15 * [lindex $outputs 4] + 1.02 * 17e-15) / 55e-15}]
+    set positive [list $outputs $areas]
+    set negative [list [lmap v $outputs {expr {-$v}}] [lmap v $areas {expr {-$v}}]]
+    cacsync::spike_fit $positive $negative 1.0 47e-15 8e-15 $ideal_gain
+} -returnCodes error -match glob -result {C1's two dumps give packets of *}
+
+test gain-at-1 {gain between rows is linear and held beyond the ends} -body {
+    set rows {{-1 100} {0 300} {1 200}}
+    list [cacsync::gain_at $rows -2] [cacsync::gain_at $rows -0.5] [cacsync::gain_at $rows 0.5] \
+        [cacsync::gain_at $rows 3]
+} -result {100 200.0 250.0 200}
+
 cleanupTests

@@ -10,7 +10,7 @@ namespace eval timing {
     # every file that the check reads, relative to the project's root
     variable files {
         benches/detector.inc benches/detect.sp benches/supply.sp benches/startup.sp
-        benches/seq_cosim.sp benches/ota_settle.sp benches/integrator_swing.sp
+        benches/seq_cosim.sp benches/ota_settle.sp benches/integrator_swing.sp benches/dump_spike.sp
         signoff/cacsync.toml signoff/detector_benches.toml signoff/block_benches.toml
         benches/characterisation.toml benches/crossings.toml Makefile
         tb/cacsync_model_tb.sv tb/cacsync_seq_tb.sv tb/cacsync_reset_tb.sv flow/cacsync_seq.sdc
@@ -438,6 +438,10 @@ proc timing::disagreements {root} {
     set parameters [parameters [file_text $root $path] $path]
     compare $path tick [evaluate $parameters tick $path] $tclk
     compare $path slot [evaluate $parameters slot $path] $tslot
+    set path benches/dump_spike.sp
+    set parameters [parameters [file_text $root $path] $path]
+    compare $path tick [evaluate $parameters tick $path] $tclk
+    compare $path slot [evaluate $parameters slot $path] $tslot
 
     # scripts
     set path scripts/cacsync_measure.tcl
@@ -541,14 +545,14 @@ test timing-4 {a deck whose reset tick is not a number fails} -body {
 
 # the project
 
-# 55 comparisons: 22 in the command lines (each window's start, its end against every run it
+# 57 comparisons: 22 in the command lines (each window's start, its end against every run it
 # reads, the model's record length and the settling window), 7 in the Makefile and the
-# startup deck, 6 in the testbenches and the flow, 5 in the block and sequencer decks and 15
+# startup deck, 6 in the testbenches and the flow, 7 in the block and sequencer decks and 15
 # in the scripts.
 
 test timing-5 {every copy in the project agrees with the deck} -body {
     list [timing::disagreements $root] $timing::compared
-} -result {{} 55}
+} -result {{} 57}
 
 # disagreeing copies
 

@@ -122,7 +122,7 @@ the pending list.
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`), outside CI |
 | `make mismatch` | detect and linearity at five mismatch samples at tt (`benches/characterisation.toml`), outside CI |
 | `make input-range` | detect at tt and ss with the source common mode 0.25 V above and below VCM, outside CI |
-| `make convergence` | every bench that reads a small difference once more at tt with reltol ten times tighter than CI's (`benches/convergence.toml`), and the mixer bench with 1 nF summing-node capacitors, outside CI (about 35 min of CPU). The startup bench stops there with a time step too small (design notes, Solver share of small differences) |
+| `make convergence` | every bench that reads a small difference once more at tt with reltol ten times tighter than CI's (`benches/convergence.toml`), outside CI (about 35 min of CPU). The startup bench stops there with a time step too small (design notes, Solver share of small differences) |
 | `make transistor-beat` | the 1 kHz beat of a 101 kHz input at full and half scale on the transistors at tt, 880 clocks at reltol 1e-4, and full scale again at the deck's own 1e-3 (`benches/beat.toml`), outside CI (about 1 h 40 min on three cores, 4 h of CPU) |
 
 `.ci/run` installs what CI needs on a fresh machine and calls `make test`.
