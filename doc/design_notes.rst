@@ -599,51 +599,51 @@ the damped integrator:
 with A the OTA gain at the new output, followed by slewing and settling until Cd leaves.
 kT/C (two switch openings per use of every capacitor, Cd in every slot) and the OTA's noise
 as a white error on each sample come from a seeded generator. The model bench
-(``scripts/model.tcl``) writes the parameter table from five block runs at its corner:
+(``scripts/model.tcl``) writes the parameter table from six block runs at its corner:
 
-================= ===================================================================================================== =============================== ===================
-Parameter         Block run                                                                                             At tt                           Carries
-================= ===================================================================================================== =============================== ===================
-c1, c2            benches/mixer.sp: charge of each bank of the extracted array per volt                                 944.6 and 667.1 fF              conversion gain
-cf, cd            benches/model_blocks.sp: AC from the output, Cd across Cf and in reset                                2614 and 444.9 fF               gain and pole
-gain rows         benches/model_blocks.sp: DC servo of the OTA over ±1.6 V of output                                    38,600 at 0 V, 16,100 at 1.55 V finite-gain loss
-aperture1, 2      benches/clkdrv_skew.sp (CLK to TI1, TI2) less the input lag of both channels' banks from a 1 kohm leg −2.28 and −1.44 ns              phase
-tau, slew         benches/ota_settle.sp: largest C1 packet                                                              13.3 ns, 220 V/us               incomplete settling
-temp_k, ota_sigma the blocks run's temperature; the OTA's in-band noise from benches/noise.sp                           300 K, 11.8 uV in band          dynamic range
-================= ===================================================================================================== =============================== ===================
+================= ========================================================================== ============================= ===================
+Parameter         Block run                                                                  At tt                         Carries
+================= ========================================================================== ============================= ===================
+c1, c2            benches/dump_spike.sp: each bank's packet into the integrator, per volt    944.45 and 666.69 fF          conversion gain
+cf, cd            benches/model_blocks.sp: AC from the output, Cd across Cf and in reset     2614 and 444.9 fF             gain and pole
+gain rows         benches/model_blocks.sp: DC servo of the OTA over ±1.6 V of output         38,600 at 0 V, 16,100 at      finite-gain loss
+                                                                                             1.55 V
+aperture1, 2      benches/clkdrv_skew.sp (CLK to TI1, TI2) less the input lag of both        −2.28 and −1.44 ns            phase
+                  channels' banks from a 1 kohm leg
+tau, slew         benches/ota_settle.sp: largest C1 packet                                   13.3 ns, 220 V/us             incomplete settling
+temp_k, ota_sigma the blocks run's temperature; the OTA's in-band noise from                 300 K, 11.8 uV in band        dynamic range
+                  benches/noise.sp
+spike_*           benches/dump_spike.sp: the dip's area at each kind of dump                 see The dump's spike          gain lost in the
+                                                                                                                           dips
+================= ========================================================================== ============================= ===================
+
+The mixer bench (``benches/mixer.sp``) still runs in the model bench, and the table's comment
+row gives the packets against its c1 and c2 (−0.10% and −0.05% at tt).
 
 Against G0, at full scale and 30 degrees on the same 27-clock record and settled reading as
-the detect bench (``signoff sim`` of model at 0a4cf27 for tt, of f603147 for ss and ff):
+the detect bench (``signoff sim`` of model at 9fbd7f1, model and schematic with mixer_core
+extracted):
 
 ====== ============== ============== ============ ============= ==========
 Corner Model gain     Transistor     Model phase  Transistor    agree_pct
        against G0     gain           error        phase error
 ====== ============== ============== ============ ============= ==========
-tt     −0.065%        −0.285%        −0.067°      −0.087°       0.221%
-ss     −0.132%        −0.381%        −0.069°      −0.089°       0.250%
-ff     +0.035%        −0.178%        −0.069°      −0.074°       0.214%
+tt     −0.295%        −0.285%        −0.067°      −0.087°       0.009%
+ss     −0.402%        −0.381%        −0.069°      −0.089°       0.021%
+ff     −0.182%        −0.178%        −0.069°      −0.074°       0.003%
 ====== ============== ============== ============ ============= ==========
 
-The model's gain carries the drawn banks against Cd (−0.058% at tt) and the OTA's finite
-gain (2.28/A, −0.006%), and its phase carries the aperture. The input lag sets the phase: the
-two channels' C1 banks load each leg with 1.3 pF and the sample is the input of about 3 ns
-earlier, while the top-plate line opens 0.88 ns after the CLK edge, so the effective instant
-is about 2 ns before t0.
+The model's gain carries the dips at every dump (−0.19% at tt), the packets into the
+integrator against Cd, and the OTA's finite gain (2.28/A, −0.006%), and its phase carries
+the aperture. The input lag sets the phase: the two channels' C1 banks load each leg with
+1.3 pF and the sample is the input of about 3 ns earlier, while the top-plate line opens
+0.88 ns after the CLK edge, so the effective instant is about 2 ns before t0. How the dips
+and the packets came in, and what agreement read before, is in The dump's spike below.
 
-A further 0.21 to 0.25% of gain loss in the transistors is not carried by any block
-parameter. Runs by hand at tt (θ = 0, the island, summing and output nodes of channel I
-saved) showed that the sampled charge is right: the island of a C1 bank holds the input to
-0.012% at the sine's peak once its top-plate switch is off. The output steps, read with the
-AC values of Cf and Cd, show 0.21% less charge for each C1 dump than the mixer run gives.
-The damping ratio in the circuit, fitted over 24 zero-weight slots, agrees with the AC
-values to 0.02%, and the OTA bench (``benches/ota_settle.sp``, one C1 dump of a DC input)
-shows no such loss. The cause lies in the whole detector and has not been found. The
-agreement row is met at every corner with it, with 0.05% of margin at ss.
-
-The compression that the transistors show (+0.063% at tt, the gain at 2 Vpp above ten times
-that at 0.2 Vpp) is not in the model either, whose own gain curve gives −0.002%. The beat's
-third harmonic from the model (−108 dBc at tt) therefore leaves out whatever makes that
-expansion. ``doc/plots/compression.png`` shows both.
+The model's gain against level, read as the linearity bench reads it (2 Vpp against ten times
+0.2 Vpp at θ = 0), is −0.0014% at tt, −0.0028% at ss and −0.0011% at ff (level_change_pct of
+the same runs). ``doc/plots/compression.png`` shows the model's curve beside the
+transistors'.
 
 Two faults were found in the model's first cut and fixed:
 
@@ -718,9 +718,10 @@ and record lengths with ``reltol=1e-4`` given to ``scripts/simulate.tcl``. The m
 decks set reltol 1e-4 in their own ``.options`` line, which wins over ``[spice]``, so make
 writes copies of them into ``build/`` with 1e-5 in that line and nothing else changed
 (mixer_tight, ota_settle_tight). clkdrv_skew has no line of its own and takes 1e-5 from the
-configuration's ``[spice]`` (clkdrv_skew_tight). The configuration runs the CI mixer deck as
-well (mixer), and it reads every digit as ``signoff/mixer_core.toml`` does although its own
-``[spice]`` says 1e-5, which shows that the deck's line is the one used.
+configuration's ``[spice]`` (clkdrv_skew_tight). At 3fee593 the configuration also ran the CI
+mixer deck (mixer), and it read every digit as ``signoff/mixer_core.toml`` does although its
+own ``[spice]`` says 1e-5, which shows that the deck's line is the one used. That bench and
+the 1 nF copies below left the configuration when the CI deck moved to 1 nF.
 
 The CI figures are ``signoff sim signoff/cacsync.toml BENCH --corner tt`` at 1f9b0be (tones
 with ``--samples 0``, so that only the nominal circuit runs) and ``signoff sim
@@ -804,7 +805,8 @@ whatever capacitance sits on the summing node and on the bank's top-plate line k
 the charge. The configuration's mixer_1nf and mixer_1nf_tight are the mixer deck with 1 nF
 on each side (both bench capacitors and the three lines of the control block that repeat the
 value). The 10 pF and 10 nF rows come from the same kind of copy in a configuration outside
-the repository. All are at tt on the extracted mixer_core.
+the repository. All are at tt on the extracted mixer_core. Since 9fbd7f1 the CI deck itself
+holds 1 nF.
 
 =============== ======= ============ ============ ============
 Bench capacitor reltol  C1           C2           Charge ratio
@@ -825,7 +827,9 @@ summing-node capacitances take charge of opposite sign. With 100 pF the bench th
 reads the C2/C1 ratio about 830 ppm above a stiff summing node at tt (+396 ppm against −432
 ppm at 1 nF and −516 ppm at 10 nF). In the detector the OTA holds the summing nodes, so the
 larger capacitors are the closer case. The charge_ratio row holds with either, and the
-solver share at 1 nF is −5 ppm.
+solver share at 1 nF is −5 ppm. With 1 nF the row reads −432 ppm at tt, −322 ppm at ss and
+−510 ppm at ff (the mixer runs of the model bench at 9fbd7f1), against +396, +512 and +320
+ppm at 100 pF.
 
 Beat on the transistors
 -----------------------
@@ -943,18 +947,79 @@ temporary folder to show that each kind of disagreement is caught. A deck with n
 27, for example, gives eleven disagreements, one for each window, the Makefile and the model
 testbench. The datasheet script now takes its sample-clock period from ``lo_period``.
 
-Model against the transistors: what is still open
--------------------------------------------------
+The dump's spike
+----------------
 
-The model does not carry the dump's spike yet. At tick 0 of every slot the bank, the reset
-Cd and the CMFB capacitors join the summing nodes before the OTA answers, and the output dips
-by about a fifth before it recovers with the OTA's 13 ns. The period means of the
-transistors take in the dip's area and the model's staircase does not, which is most of the
-0.22% between them (agree_pct 0.221% at tt, model bench at 8561f60, model and schematic with
-mixer_core extracted). The dip is set by the old output, through Cd, and by the new packet,
-through the bank's charge, and the block run that carries it has to give both areas. The
-linearity bench still runs at reltol 1e-3, so the model's level dependence has not been set
-beside a converged figure at ss and ff. The transistors' beat H3 (−86.1 dBc at tt) is 22 dB
-above the model's, and the DC compression at 1e-4 (+0.0026% at tt) is too small for a
-static cubic to explain it, since such a cubic would give about −103 dBc. The term acts on
-the slow output but not in a way that a constant output shows, and it has not been found.
+At tick 0 of every slot the bank, the reset Cd and the CMFB capacitors join the summing nodes
+before the OTA answers (about 3.2 pF a side, 2.1 pF of it the pair's gates, against Cf of
+2.6 pF). The output first moves away from its new value and comes back with the OTA's
+settling. Means over whole LO periods take in the area of that excursion, and the model's
+clean staircase did not, which was most of the 0.21 to 0.25% of gain that the transistors
+lost against the model.
+
+``benches/dump_spike.sp`` drives one channel (the extracted mixer_core, the integrator, the
+OTA and the bias) through the sequencer's tick pattern with a DC input: C1 sampled and dumped
+from zero, C2 positive, a slot with no bank (a zero-weight C1 sample that resets instead), C2
+negative, and C1 again. The model bench runs it at +1 V and at −1 V, and half the difference
+of the two records takes out every step that does not follow the input, such as the T lines'
+unequal coupling into the summing nodes (about 0.7 mV on the output at tt). For each dump
+``scripts/cacsync_model.tcl`` takes the output at tick 7.5 and the area of the output less
+that value from the DCI rise to tick 7.5, and fits area = old·v_old + step·(v_new − v_old)
+for each bank, and area = none·v_old for the slot with no bank. The model puts each dump's
+area out as a pulse one τ wide at the DCI rise, so the period means see it and the values at
+tick 7.5 stay as they were. The same readings, with the model's dump equation solved for q,
+give each bank's packet into the integrator, which the model now takes as c1 and c2. The
+figures below are from the model bench at 9fbd7f1 (schematic with mixer_core extracted for
+the block runs, model for the last row):
+
+============================================ =============== =============== ===============
+Coefficient or reading                       tt              ss              ff
+============================================ =============== =============== ===============
+spike_step1, per volt of C1's step           −27.1 ns        −27.8 ns        −27.0 ns
+spike_step2, per volt of C2's step           −24.2 ns        −24.2 ns        −24.7 ns
+spike_old1, per volt of old output, C1       −2.53 ns        −2.40 ns        −2.64 ns
+spike_old2, the same with C2                 −2.16 ns        −1.95 ns        −2.33 ns
+spike_none, no bank                          +1.20 ns        +1.41 ns        +1.12 ns
+τ (OTA settle run)                           13.3 ns         12.5 ns         14.2 ns
+Lowest output, C1 dump from zero to +0.309 V −0.151 V        −0.151 V        −0.147 V
+Time of that lowest output after DCI rises   2.5 ns          2.8 ns          2.3 ns
+Model gain with the spike less without       −0.192%         −0.179%         −0.203%
+============================================ =============== =============== ===============
+
+The step terms hold nearly all of it. A C1 packet first throws the output half its step the
+wrong way, so its area is about twice τ per volt of step. The steps of a settled LO period
+sum to zero, but C1's steps weigh 12% more than C2's and the old-output terms of every dump
+have one sign, which leaves −0.19% of gain. For the chopped OTA this is the form to compare:
+spike_step1 against τ (2.04 at tt) and the first excursion against the step (−0.49 at tt).
+Capacitance added at the pair's gates deepens the excursion, and a faster OTA shortens it.
+
+The packets into the integrator are smaller than the mixer bench's, whose summing nodes are
+held by 1 nF: C1 by 0.098%, 0.147% and 0.082% and C2 by 0.052%, 0.112% and 0.022% at tt, ss
+and ff. The two dumps of each bank give the same packet to 0.05%, the summing node at tick 7.5
+sits 8 uV from its rest per 0.3 V of output (a gain of 38,600, so no charge waits there), the
+no-bank dump gives the AC damping ratio of Cf and Cd to 0.015%, and a reading at tick 15.5
+gives the same packets as one at tick 7.5. Where the 0.1% goes has not been found.
+
+Agreement and the beat's third harmonic through these steps (agree_pct from the model bench,
+beat_h3 from the model):
+
+======================================================== ======= ======= ======= =======================
+Model                                                    tt      ss      ff      Runs
+======================================================== ======= ======= ======= =======================
+No spike, c1 and c2 from the mixer bench at 100 pF       0.221%  0.250%  0.214%  CI run of dc42b36
+Spike carried                                            0.028%  0.070%  0.010%  by hand before 9fbd7f1
+Mixer bench at 1 nF                                      0.065%  0.108%  0.048%  by hand before 9fbd7f1
+Packets from the spike runs                              0.009%  0.021%  0.003%  9fbd7f1
+======================================================== ======= ======= ======= =======================
+
+The model's beat_h3 moved from −108.26, −102.01 and −110.11 dBc (tt, ss and ff, CI run of
+dc42b36) to −108.29, −102.05 and −110.11 dBc (9fbd7f1). The spike is linear in the output, so the beat's third harmonic does not move. The whole
+detector reads its gain 0.008% lower at reltol 1e-4 than at the 1e-3 of its CI run (Solver
+share of small differences), which would bring tt to 0.001%. The spike deck's own solver
+share is small: a copy at reltol 1e-5 (tt, one polarity, before the two-polarity form) gave
+every coefficient within 0.03% of its value at 1e-4.
+
+What the model still leaves out: the input-free steps of the T lines and the other switch
+edges, which the two-polarity fit takes out and which cancel over an LO period; the
+transistors' beat term (Beat on the transistors, 22 dB above the model's at tt); and the
+0.1% of packet named above, which the model carries as measured without a cause.

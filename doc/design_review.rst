@@ -159,7 +159,7 @@ Fourth round: the landed detector read against its model
 With every row met, the landed detector was read against its model by a reviewer with no part
 in it, from the cells' netlists, the extracted mixer_core, the benches, the model and the tt
 detect record, and then from ss and ff records and 81-clock records at tt made with the
-detect bench. U1 is not repaired yet, and U2's repair belongs to the drawing of the channel.
+detect bench. U2's repair belongs to the drawing of the channel.
 
 .. list-table::
    :header-rows: 1
@@ -177,10 +177,13 @@ detect bench. U1 is not repaired yet, and U2's repair belongs to the drawing of 
        not. On the tt record the held values (tick 7.5) read I 0.185% and Q 0.193% above
        the period means, which is most of the model's 0.22% gap.
      - high
-     - The model is to carry the dip's area per dump from a block run at the corner. Not
-       built yet, so model_agreement still has 0.05% of margin at ss.
-     - None yet. agree_pct at every corner in CI shows the gap as it stands (0.221% at tt
-       in a model bench run at 8561f60, model and schematic).
+     - The model carries each dump's area as a pulse, fitted from
+       ``benches/dump_spike.sp`` at the corner (two polarities, five dumps), and takes
+       the banks' packets into the integrator from the same runs.
+     - agree_pct at every corner in CI: 0.009%, 0.021% and 0.003% at tt, ss and ff
+       (model bench at 9fbd7f1, model and schematic), against 0.221%, 0.250% and 0.214%
+       before. The spike's coefficients and size are in the design notes (The dump's
+       spike), and ``tests/model.test`` checks the fit on records of known areas.
    * - U2
      - The extracted array couples T1 into SUMN with 0.636 fF against 0.068 fF into SUMP,
        a step of about 0.7 mV on the output at every sampling edge. It cancels over an LO
@@ -194,10 +197,12 @@ detect bench. U1 is not repaired yet, and U2's repair belongs to the drawing of 
      - The mixer bench holds its summing nodes with 100 pF, so the island and
        summing-node capacitance keep part of each packet.
      - low
-     - The bench was rerun with 1 nF.
-     - ``make convergence`` (mixer against mixer_1nf): c1 reads 0.08% low at 100 pF, c2
-       does not move, and the charge ratio reads about 830 ppm high (design notes, Solver
-       share of small differences). The CI bench still holds 100 pF.
+     - The CI bench now holds 1 nF.
+     - ``make convergence`` at 3fee593 (mixer against mixer_1nf): c1 read 0.08% low at
+       100 pF, c2 did not move, and the charge ratio read about 830 ppm high (design
+       notes, Mixer bench capacitor). charge_ratio in CI at 1 nF: −432, −322 and −510 ppm
+       at tt, ss and ff. The model now takes its packets from the spike runs, which read
+       0.02 to 0.15% below the 1 nF bench.
    * - U4
      - The linearity bench's +0.063% of expansion is the solver's, and the same output
        error weighs on every small reading.
