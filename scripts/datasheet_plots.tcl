@@ -114,16 +114,21 @@ cacsync::main datasheet_plots.tcl {
     set i_mean [cacsync::average {*}$i_wave $last $stop]
     set q_mean [cacsync::average {*}$q_wave $last $stop]
     set rows {}
-    set ripple 0.0
     foreach t [lindex $i_wave 0] i [lindex $i_wave 1] q [lindex $q_wave 1] {
         if {$t >= $from && $t <= $stop} {
             lappend rows [list [expr {1e6 * ($t - $from)}] $i $q]
-            if {$t >= $last} {
-                set ripple [expr {max($ripple, abs($i - $i_mean), abs($q - $q_mean))}]
-            }
         }
     }
     datasheet::write_rows [file join $work output.dat] $rows
+
+    # the staircase's reach, read at tick 7.5 of each slot of the last period, past the spikes
+    set tick [expr {$cacsync::lo_period / 128.0}]
+    set ripple 0.0
+    for {set slot 0} {$slot < 8} {incr slot} {
+        set t [expr {$last + 9.5 * $tick + $slot * 16 * $tick}]
+        set ripple [expr {max($ripple, abs([cacsync::value_at {*}$i_wave $t] - $i_mean),
+                              abs([cacsync::value_at {*}$q_wave $t] - $q_mean))}]
+    }
 
     datasheet::gnuplot $work [string map [list @WORK@ $work @OUT@ $out @I@ $i_mean @Q@ $q_mean \
                                                @FINAL@ [expr {1e3 * $final}]] {
@@ -166,9 +171,9 @@ set output "@OUT@/output_ripple.png"
 set xlabel "time (us, two LO periods after 128 clocks)"
 set ylabel "differential output (V)"
 set xrange [0:20]
-set yrange [0.3:1.3]
+set yrange [0:1.3]
 set key default
-set key top right
+set key bottom right
 plot "output.dat" using 1:2 with lines lw 2 title "I (OUTIP - OUTIN), model", \
      "output.dat" using 1:3 with lines lw 2 title "Q (OUTQP - OUTQN), model", \
      @I@ with lines dt 2 lc rgb "gray" title "means over the last LO period", \

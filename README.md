@@ -79,9 +79,12 @@ which is drawn and simulated as its extracted layout (capacitance only) in every
 contains it. DVDD is 1.2, 1.08 and 1.32 V at the three corners. Every whole-detector record
 is 27 clocks (33 for linearity), from which the measurement scripts take the settled output
 of the integrator's one decay (design notes, Cost of verification). The model takes its
-parameters from block runs at each corner and agrees with the transistors within 0.22 to
-0.25%. The transistors lose about 0.2% more gain than the model's block parameters explain,
-and that part is not carried by the model (design notes, Real-number model).
+parameters from block runs at each corner, including the spike that every dump puts on the
+output while the OTA settles (about 0.19% of gain over a period) and the banks' packets into
+the integrator, and agrees with the transistors within 0.003 to 0.021% (model bench at
+9fbd7f1). It leaves out the switch edges' input-free steps and the level-dependent term that
+gives the transistors' beat its third harmonic (design notes, The dump's spike, and Beat on
+the transistors).
 
 All 60 whole-detector runs of the CI run of d25f622 (three of them in the model fault) passed their
 switch-sequence check. One, startup at ss with VDD late, printed five time-reversal lines,
