@@ -7,8 +7,9 @@
 // with the OTA's finite gain at the new output, slewing and settling, and kT/C and OTA noise
 // from a seeded generator. Each dump also carries the output's spike: the bank, the reset Cd
 // and the CMFB capacitors join the summing nodes before the OTA answers, so the output dips
-// and recovers. Its area, linear in the old output and the step, goes out as a pulse one
-// settling constant wide at the DCI rise, so that means over whole LO periods take it in.
+// and recovers. Its area, linear in the old output and cubic in the step, goes out as a
+// pulse one settling constant wide at the DCI rise, so that means over whole LO periods take
+// it in.
 //
 // The parameters come from a table named by +cacsync_params=PATH, one "name value" per line
 // (gain rows are "gain VOUT A", in increasing VOUT). +cacsync_noise=0 turns the noise off and
@@ -43,6 +44,8 @@ module cacsync_model (
     real spike_none;            // spike area per volt of old output, no bank dumping (s)
     real spike_old[1:2];        // the same with bank 1 or 2 dumping (s)
     real spike_step[1:2];       // spike area per volt of that bank's output step (s)
+    real spike_none_cube;       // per volt cubed of old output, no bank (s/V^2)
+    real spike_step_cube[1:2];  // per volt cubed of the bank's output step (s/V^2)
     real gain_vout[MAX_GAIN_ROWS], gain_value[MAX_GAIN_ROWS];
     int  gain_rows;
 
@@ -67,7 +70,7 @@ module cacsync_model (
         string path, name, line;
         int    file, fields;
         real   value, second;
-        logic [14:0] seen;
+        logic [17:0] seen;
 
         if (!$value$plusargs("cacsync_params=%s", path))
             fail("no +cacsync_params=PATH");
@@ -110,6 +113,9 @@ module cacsync_model (
             else if (name == "spike_old2")  begin spike_old[2] = value;  seen[12] = 1'b1; end
             else if (name == "spike_step1") begin spike_step[1] = value; seen[13] = 1'b1; end
             else if (name == "spike_step2") begin spike_step[2] = value; seen[14] = 1'b1; end
+            else if (name == "spike_none_cube")  begin spike_none_cube = value;    seen[15] = 1'b1; end
+            else if (name == "spike_step1_cube") begin spike_step_cube[1] = value; seen[16] = 1'b1; end
+            else if (name == "spike_step2_cube") begin spike_step_cube[2] = value; seen[17] = 1'b1; end
             else fail({"unknown parameter ", name});
         end
         $fclose(file);
@@ -236,7 +242,7 @@ module cacsync_model (
     always @(negedge ph[DCI]) window = $realtime * 1e-12 - dci_rise;
 
     always @(posedge ph[DCI]) begin
-        real q, ck, old;
+        real q, ck, old, step;
         real area[2];
         int  channel, bank, dumping;
         logic [1:0] d;
@@ -259,11 +265,12 @@ module cacsync_model (
                 vout[channel] = 0.0;
             end else begin
                 vout[channel] = dump(old, q, ck, window);
+                step = vout[channel] - old;
                 if (dumping == 0)
-                    area[channel] = spike_none * old;
+                    area[channel] = spike_none * old + spike_none_cube * old ** 3;
                 else
-                    area[channel] = spike_old[dumping] * old +
-                                    spike_step[dumping] * (vout[channel] - old);
+                    area[channel] = spike_old[dumping] * old + spike_step[dumping] * step +
+                                    spike_step_cube[dumping] * step ** 3;
             end
         end
 

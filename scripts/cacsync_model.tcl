@@ -98,45 +98,141 @@ proc cacsync::gain_at {gains v} {
     return $a_low
 }
 
-# The dump's spike and each bank's packet from half the difference of the spike deck's runs
-# with the input at +VIN and -VIN, readings as spike_readings gives them. Each area is fitted
-# as old*v_old + step*(v_new - v_old), with v_old and v_new the outputs at tick 7.5 of the
-# slot before and of its own. Each packet is the charge per volt of input that the model's
-# dump equation needs for the step seen, with Cf, Cd and the gain rows as the model has them.
-# Returns the dict spike_none, spike_old1, spike_step1, spike_old2, spike_step2 (seconds),
-# c1 and c2 (farads).
-proc cacsync::spike_fit {positive negative vin cf cd gains} {
+# X with MATRIX times X = VECTOR, by Gaussian elimination with partial pivoting.
+proc cacsync::solve_linear {matrix vector} {
+    set n [llength $vector]
+    for {set row 0} {$row < $n} {incr row} {
+        lset matrix $row [lmap value [concat [lindex $matrix $row] [lindex $vector $row]] {
+            expr {double($value)}
+        }]
+    }
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        set largest 0.0
+        foreach value [lindex $matrix $pivot] {
+            set largest [expr {max($largest, abs($value))}]
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-9 * $largest} {
+            fail "singular system"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set row 0} {$row < $n} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            lset matrix $row [lmap a [lindex $matrix $row] b [lindex $matrix $column] {
+                expr {$a - $factor * $b}
+            }]
+        }
+    }
+    set x {}
+    for {set row 0} {$row < $n} {incr row} {
+        lappend x [expr {[lindex $matrix $row end] / [lindex $matrix $row $row]}]
+    }
+    return $x
+}
+
+# X that minimises |MATRIX times X - VECTOR|, through the normal equations.
+proc cacsync::least_squares {matrix vector} {
+    set columns [llength [lindex $matrix 0]]
+    set normal {}
+    set right {}
+    for {set i 0} {$i < $columns} {incr i} {
+        set row {}
+        for {set j 0} {$j < $columns} {incr j} {
+            set sum 0.0
+            foreach line $matrix {
+                set sum [expr {$sum + [lindex $line $i] * [lindex $line $j]}]
+            }
+            lappend row $sum
+        }
+        lappend normal $row
+        set sum 0.0
+        foreach line $matrix value $vector {
+            set sum [expr {$sum + [lindex $line $i] * $value}]
+        }
+        lappend right $sum
+    }
+    solve_linear $normal $right
+}
+
+# Per dump b to f of a spike deck record pair at +V and -V, half their difference: the old
+# output, the step and the area.
+proc cacsync::spike_dumps {positive negative} {
     lassign $positive outputs_positive areas_positive
     lassign $negative outputs_negative areas_negative
     set outputs [lmap a $outputs_positive b $outputs_negative {expr {($a - $b) / 2.0}}]
     set areas [lmap a $areas_positive b $areas_negative {expr {($a - $b) / 2.0}}]
+    set dumps {}
     foreach k {1 2 3 4 5} name {b c d e f} {
-        set old($name) [lindex $outputs $k-1]
-        set step($name) [expr {[lindex $outputs $k] - $old($name)}]
-        set area($name) [lindex $areas $k-1]
+        set old [lindex $outputs $k-1]
+        dict set dumps $name [list $old [expr {[lindex $outputs $k] - $old}] [lindex $areas $k-1]]
     }
+    return $dumps
+}
 
-    if {abs($old(d)) < 0.05} {
-        fail "the dump with no bank starts from [format %.3g $old(d)] V, too near zero"
-    }
-    set fit [dict create spike_none [expr {$area(d) / $old(d)}]]
-    foreach bank {1 2} first {b c} second {f e} {
-        set determinant [expr {$old($first) * $step($second) - $old($second) * $step($first)}]
-        if {abs($determinant) < 0.01} {
-            fail "the two C$bank dumps do not tell the old output from the step"
+# The dump's spike and each bank's packet from the spike deck's runs at +VIN and -VIN (FULL)
+# and at half that (HALF), readings as spike_readings gives them. Each bank's area is fitted
+# as old*v_old + step*dv + step_cube*dv^3 over its two dumps at both levels (least squares),
+# and the no-bank slot's as none*v_old + none_cube*v_old^3, with v_old and v_new the outputs
+# at tick 7.5 of the slot before and of its own and dv = v_new - v_old. The deck's old outputs
+# stay below 0.5 V, so a bank's cubic in v_old would be an extrapolation to the detector's
+# 1 V and is left out. Each packet is the charge per volt of input that the model's dump
+# equation needs for the full-level step seen, with Cf, Cd and the gain rows as the model has
+# them. Returns the dict of spike_none, spike_none_cube, spike_old1, spike_step1,
+# spike_step1_cube, the same for bank 2 (seconds, and seconds per volt squared), c1 and c2
+# (farads).
+proc cacsync::spike_fit {full_positive full_negative half_positive half_negative vin cf cd gains} {
+    set full [spike_dumps $full_positive $full_negative]
+    set half [spike_dumps $half_positive $half_negative]
+
+    set matrix {}
+    set vector {}
+    foreach dumps [list $full $half] {
+        lassign [dict get $dumps d] old - area
+        if {abs($old) < 0.02} {
+            fail "the dump with no bank starts from [format %.3g $old] V, too near zero"
         }
-        dict set fit spike_old$bank [expr {($area($first) * $step($second) -
-                                            $area($second) * $step($first)) / $determinant}]
-        dict set fit spike_step$bank [expr {($old($first) * $area($second) -
-                                             $old($second) * $area($first)) / $determinant}]
+        lappend matrix [list $old [expr {$old ** 3}]]
+        lappend vector $area
+    }
+    if {[catch {solve_linear $matrix $vector} x]} {
+        fail "the dumps with no bank do not tell the linear from the cubic area"
+    }
+    set fit [dict create spike_none [lindex $x 0] spike_none_cube [lindex $x 1]]
+
+    foreach bank {1 2} first {b c} second {f e} {
+        set matrix {}
+        set vector {}
+        foreach dumps [list $full $half] {
+            foreach name [list $first $second] {
+                lassign [dict get $dumps $name] old step area
+                lappend matrix [list $old $step [expr {$step ** 3}]]
+                lappend vector $area
+            }
+        }
+        if {[catch {least_squares $matrix $vector} x]} {
+            fail "the C$bank dumps do not tell the old output from the step"
+        }
+        foreach name [list spike_old$bank spike_step$bank spike_step${bank}_cube] value $x {
+            dict set fit $name $value
+        }
     }
 
     # packets: the model's dump equation solved for q, which holds Ck/A with Ck = q/vin
     foreach bank {1 2} first {b c} second {f e} sign {1 -1} {
         set estimates {}
         foreach name [list $first $second] polarity [list 1 $sign] {
-            set v_old $old($name)
-            set v_new [expr {$v_old + $step($name)}]
+            lassign [dict get $full $name] v_old step
+            set v_new [expr {$v_old + $step}]
             set a_new [gain_at $gains $v_new]
             set charge [expr {$v_new * ($cf + $cd) * (1.0 + 1.0 / $a_new) -
                               $cf * $v_old * (1.0 + 1.0 / [gain_at $gains $v_old])}]
@@ -172,17 +268,22 @@ proc cacsync::model_table {directory} {
         white flicker
 
     set readings {}
-    foreach run {spike_positive spike_negative} {
+    set runs {spike_positive spike_negative spike_half_positive spike_half_negative}
+    foreach run $runs {
         set log [file join $directory $run run.log]
         lassign [printed_values $log {spike_start spike_slot spike_tick spike_vin}] \
             spike_start spike_slot spike_tick vin($run)
         lappend readings [spike_readings [file join $directory $run spike.dat] $spike_start \
                               $spike_slot $spike_tick]
     }
-    if {$vin(spike_positive) <= 0.0 || $vin(spike_negative) != -$vin(spike_positive)} {
-        fail "spike runs at $vin(spike_positive) and $vin(spike_negative) V, expected +VIN and -VIN"
+    set full $vin(spike_positive)
+    foreach run $runs ratio {1 -1 0.5 -0.5} {
+        if {$full <= 0.0 || abs($vin($run) - $ratio * $full) > 1e-9} {
+            fail "spike runs at [join [lmap run $runs {set vin($run)}] {, }] V, expected\
+                  +VIN, -VIN, +VIN/2 and -VIN/2"
+        }
     }
-    set spike [spike_fit {*}$readings $vin(spike_positive) $cf $cd $gains]
+    set spike [spike_fit {*}$readings $full $cf $cd $gains]
     set c1 [dict get $spike c1]
     set c2 [dict get $spike c2]
     set against_mixer [format "%+.3f%% and %+.3f%%" [expr {100.0 * ($c1 / ($mixer1 * 1e-15) - 1.0)}] \
@@ -201,15 +302,21 @@ proc cacsync::model_table {directory} {
         [list temp_k $kelvins "temperature"] \
         [list ota_sigma [ota_sigma $vn $c1 $c2 $cf $cd] \
              "OTA noise as a white error on each sample, from [format %.3g [expr {1e6 * $vn}]] uV in band (noise run)"] \
-        [list spike_none [dict get $spike spike_none] "dump spike's area per volt of old output, no bank (spike run)"] \
-        [list spike_old1 [dict get $spike spike_old1] "the same with C1 dumping"] \
-        [list spike_step1 [dict get $spike spike_step1] "area per volt of C1's output step"] \
-        [list spike_old2 [dict get $spike spike_old2] "per volt of old output with C2 dumping"] \
-        [list spike_step2 [dict get $spike spike_step2] "per volt of C2's output step"]]
+        [list spike_none [dict get $spike spike_none] "dump spike's area per volt of old output, no bank (spike runs)"] \
+        [list spike_none_cube [dict get $spike spike_none_cube] "and per volt cubed"] \
+        [list spike_old1 [dict get $spike spike_old1] "per volt of old output with C1 dumping"] \
+        [list spike_step1 [dict get $spike spike_step1] "per volt of C1's output step"] \
+        [list spike_step1_cube [dict get $spike spike_step1_cube] "per volt cubed of C1's step"] \
+        [list spike_old2 [dict get $spike spike_old2] "the same three for C2"] \
+        [list spike_step2 [dict get $spike spike_step2] ""] \
+        [list spike_step2_cube [dict get $spike spike_step2_cube] ""]]
     set lines {}
     foreach row $rows {
         lassign $row name value about
-        lappend lines "# $about" [format "%s %.9g" $name $value]
+        if {$about ne ""} {
+            lappend lines "# $about"
+        }
+        lappend lines [format "%s %.9g" $name $value]
     }
     lappend lines "# OTA gain against differential output (blocks run)"
     foreach gain $gains {

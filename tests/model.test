@@ -109,19 +109,34 @@ proc spike_case {c1 c2 cf cd spike vin} {
         set old [lindex $outputs end]
         set q [expr {$bank == 1 ? $sign * $c1 * $vin : ($bank == 2 ? $sign * $c2 * $vin : 0.0)}]
         set new [expr {($cf * $old + $q) / ($cf + $cd)}]
+        set step [expr {$new - $old}]
         if {$bank == 0} {
-            lappend areas [expr {[dict get $spike spike_none] * $old}]
+            lappend areas [expr {[dict get $spike spike_none] * $old +
+                                 [dict get $spike spike_none_cube] * $old ** 3}]
         } else {
             lappend areas [expr {[dict get $spike spike_old$bank] * $old +
-                                 [dict get $spike spike_step$bank] * ($new - $old)}]
+                                 [dict get $spike spike_step$bank] * $step +
+                                 [dict get $spike spike_step${bank}_cube] * $step ** 3}]
         }
         lappend outputs $new
     }
     list $outputs $areas
 }
 
-set spike_known {spike_none 1e-9 spike_old1 -2e-9 spike_step1 -3e-8 spike_old2 -1.5e-9
-                 spike_step2 -2.5e-8}
+# the four runs of a case, with a common input-free step and area added to every slot
+proc spike_runs {spike vin {offset 1e-3} {offset_area 1e-12}} {
+    set runs {}
+    foreach level [list $vin [expr {-$vin}] [expr {$vin / 2.0}] [expr {-$vin / 2.0}]] {
+        lassign [spike_case 17e-15 12e-15 47e-15 8e-15 $spike $level] outputs areas
+        lappend runs [list [lmap v $outputs {expr {$v + $offset}}] \
+                          [lmap a $areas {expr {$a + $offset_area}}]]
+    }
+    return $runs
+}
+
+set spike_known {spike_none 1e-9 spike_none_cube 2e-10 spike_old1 -2e-9 spike_step1 -3e-8
+                 spike_step1_cube -4e-8 spike_old2 -1.5e-9 spike_step2 -2.5e-8
+                 spike_step2_cube -3.5e-8}
 set ideal_gain {{-4 1e12} {4 1e12}}
 
 test spike-readings-1 {outputs at tick 7.5 and pulse areas read back from a record} -body {
@@ -143,51 +158,69 @@ test spike-readings-3 {a missing record fails} -body {
 } -returnCodes error -match glob -result {*no_such_spike.dat*}
 
 test spike-fit-1 {known coefficients and packets come back; an input-free step cancels} -body {
-    set positive [spike_case 17e-15 12e-15 47e-15 8e-15 $spike_known 1.0]
-    set negative [spike_case 17e-15 12e-15 47e-15 8e-15 $spike_known -1.0]
-    # the same 1 mV step and 1e-12 V s of area in every slot of both runs
-    set positive [list [lmap v [lindex $positive 0] {expr {$v + 1e-3}}] \
-                      [lmap a [lindex $positive 1] {expr {$a + 1e-12}}]]
-    set negative [list [lmap v [lindex $negative 0] {expr {$v + 1e-3}}] \
-                      [lmap a [lindex $negative 1] {expr {$a + 1e-12}}]]
-    set fit [cacsync::spike_fit $positive $negative 1.0 47e-15 8e-15 $ideal_gain]
+    set fit [cacsync::spike_fit {*}[spike_runs $spike_known 1.0] 1.0 47e-15 8e-15 $ideal_gain]
     set known [dict merge $spike_known {c1 17e-15 c2 12e-15}]
     lmap name [dict keys $known] {
-        near [dict get $fit $name] [dict get $known $name] [expr {1e-9 * abs([dict get $known $name])}]
+        near [dict get $fit $name] [dict get $known $name] [expr {1e-6 * abs([dict get $known $name])}]
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
-test spike-fit-2 {finite OTA gain is taken out of the packets} -body {
+test spike-fit-2 {a linear spike gives no cubic terms} -body {
+    set linear [dict map {name value} $spike_known {
+        expr {[string match *_cube $name] ? 0.0 : $value}
+    }]
+    set fit [cacsync::spike_fit {*}[spike_runs $linear 1.0] 1.0 47e-15 8e-15 $ideal_gain]
+    lmap name {spike_none_cube spike_step1_cube spike_step2_cube} {
+        near [dict get $fit $name] 0.0 1e-15
+    }
+} -result {1 1 1}
+
+test spike-fit-3 {finite OTA gain is taken out of the packets} -body {
     # the model's equation with A = 1000 everywhere, solved for the outputs
     set a 1000.0
-    set outputs [list 0.0]
-    foreach bank {1 2 0 2 1} sign {1 1 0 -1 1} {
-        set old [lindex $outputs end]
-        set ck [expr {$bank == 1 ? 17e-15 : ($bank == 2 ? 12e-15 : 0.0)}]
-        set q [expr {$sign * $ck}]
-        lappend outputs [expr {(47e-15 * $old * (1 + 1 / $a) + $q) /
-                               ((55e-15) * (1 + 1 / $a) + $ck / $a)}]
+    set runs {}
+    foreach level {1.0 -1.0 0.5 -0.5} {
+        set outputs [list 0.0]
+        foreach bank {1 2 0 2 1} sign {1 1 0 -1 1} {
+            set old [lindex $outputs end]
+            set ck [expr {$bank == 1 ? 17e-15 : ($bank == 2 ? 12e-15 : 0.0)}]
+            set q [expr {$sign * $ck * $level}]
+            lappend outputs [expr {(47e-15 * $old * (1 + 1 / $a) + $q) /
+                                   ((55e-15) * (1 + 1 / $a) + $ck / $a)}]
+        }
+        lappend runs [list $outputs [lmap v {1 2 3 4 5} {expr {1e-9 * $level}}]]
     }
-    set areas {1e-9 1e-9 1e-9 1e-9 1e-9}
-    set negative [list [lmap v $outputs {expr {-$v}}] [lmap v $areas {expr {-$v}}]]
-    set fit [cacsync::spike_fit [list $outputs $areas] $negative 1.0 47e-15 8e-15 {{-4 1000} {4 1000}}]
+    set fit [cacsync::spike_fit {*}$runs 1.0 47e-15 8e-15 {{-4 1000} {4 1000}}]
     list [near [dict get $fit c1] 17e-15 1e-24] [near [dict get $fit c2] 12e-15 1e-24]
 } -result {1 1}
 
-test spike-fit-3 {an output that never leaves zero cannot be fitted} -body {
+test spike-fit-4 {an output that never leaves zero cannot be fitted} -body {
     set flat [list {0 0 0 0 0 0} {0 0 0 0 0}]
-    cacsync::spike_fit $flat $flat 1.0 47e-15 8e-15 $ideal_gain
+    cacsync::spike_fit $flat $flat $flat $flat 1.0 47e-15 8e-15 $ideal_gain
 } -returnCodes error -match glob -result {*too near zero}
 
-test spike-fit-4 {two dumps of one bank that disagree fail} -body {
-    set positive [spike_case 17e-15 12e-15 47e-15 8e-15 $spike_known 1.0]
-    lassign $positive outputs areas
-    # the last C1 dump lands 2% high
-    lset outputs 5 [expr {(47e-15 * [lindex $outputs 4] + 1.02 * 17e-15) / 55e-15}]
-    set positive [list $outputs $areas]
-    set negative [list [lmap v $outputs {expr {-$v}}] [lmap v $areas {expr {-$v}}]]
-    cacsync::spike_fit $positive $negative 1.0 47e-15 8e-15 $ideal_gain
+test spike-fit-5 {two dumps of one bank that disagree fail} -body {
+    set runs [spike_runs $spike_known 1.0 0.0 0.0]
+    # the last C1 dump of the full-level runs lands 2% high
+    foreach k {0 1} sign {1 -1} {
+        lassign [lindex $runs $k] outputs areas
+        lset outputs 5 [expr {(47e-15 * [lindex $outputs 4] + $sign * 1.02 * 17e-15) / 55e-15}]
+        lset runs $k [list $outputs $areas]
+    }
+    cacsync::spike_fit {*}$runs 1.0 47e-15 8e-15 $ideal_gain
 } -returnCodes error -match glob -result {C1's two dumps give packets of *}
+
+test solve-linear-1 {a 3 by 3 system that needs a row swap} -body {
+    lmap x [cacsync::solve_linear {{0 2 1} {1 1 1} {2 1 3}} {7 6 13}] {format %.12g $x}
+} -result {1 2 3}
+
+test solve-linear-2 {a singular system fails} -body {
+    cacsync::solve_linear {{1 2} {2 4}} {3 6}
+} -returnCodes error -result {singular system}
+
+test least-squares-1 {the best line through four points} -body {
+    lmap x [cacsync::least_squares {{1 0} {1 1} {1 2} {1 3}} {1 1 5 5}] {format %.12g $x}
+} -result {0.6 1.6}
 
 test gain-at-1 {gain between rows is linear and held beyond the ends} -body {
     set rows {{-1 100} {0 300} {1 200}}
