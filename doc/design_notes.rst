@@ -621,16 +621,16 @@ The mixer bench (``benches/mixer.sp``) still runs in the model bench, and the ta
 row gives the packets against its c1 and c2 (−0.10% and −0.05% at tt).
 
 Against G0, at full scale and 30 degrees on the same 27-clock record and settled reading as
-the detect bench (``signoff sim`` of model at 9fbd7f1, model and schematic with mixer_core
+the detect bench (``signoff sim`` of model at 13f3735, model and schematic with mixer_core
 extracted):
 
 ====== ============== ============== ============ ============= ==========
 Corner Model gain     Transistor     Model phase  Transistor    agree_pct
        against G0     gain           error        phase error
 ====== ============== ============== ============ ============= ==========
-tt     −0.295%        −0.285%        −0.067°      −0.087°       0.009%
-ss     −0.402%        −0.381%        −0.069°      −0.089°       0.021%
-ff     −0.182%        −0.178%        −0.069°      −0.074°       0.003%
+tt     −0.310%        −0.285%        −0.066°      −0.087°       0.024%
+ss     −0.421%        −0.381%        −0.067°      −0.089°       0.040%
+ff     −0.193%        −0.178%        −0.068°      −0.074°       0.014%
 ====== ============== ============== ============ ============= ==========
 
 The model's gain carries the dips at every dump (−0.19% at tt), the packets into the
@@ -641,7 +641,7 @@ the aperture. The input lag sets the phase: the two channels' C1 banks load each
 and the packets came in, and what agreement read before, is in The dump's spike below.
 
 The model's gain against level, read as the linearity bench reads it (2 Vpp against ten times
-0.2 Vpp at θ = 0), is −0.0014% at tt, −0.0028% at ss and −0.0011% at ff (level_change_pct of
+0.2 Vpp at θ = 0), is −0.0024% at tt, +0.0004% at ss and −0.0025% at ff (level_change_pct of
 the same runs). ``doc/plots/compression.png`` shows the model's curve beside the
 transistors'.
 
@@ -960,38 +960,51 @@ lost against the model.
 ``benches/dump_spike.sp`` drives one channel (the extracted mixer_core, the integrator, the
 OTA and the bias) through the sequencer's tick pattern with a DC input: C1 sampled and dumped
 from zero, C2 positive, a slot with no bank (a zero-weight C1 sample that resets instead), C2
-negative, and C1 again. The model bench runs it at +1 V and at −1 V, and half the difference
-of the two records takes out every step that does not follow the input, such as the T lines'
-unequal coupling into the summing nodes (about 0.7 mV on the output at tt). For each dump
-``scripts/cacsync_model.tcl`` takes the output at tick 7.5 and the area of the output less
-that value from the DCI rise to tick 7.5, and fits area = old·v_old + step·(v_new − v_old)
-for each bank, and area = none·v_old for the slot with no bank. The model puts each dump's
-area out as a pulse one τ wide at the DCI rise, so the period means see it and the values at
-tick 7.5 stay as they were. The same readings, with the model's dump equation solved for q,
-give each bank's packet into the integrator, which the model now takes as c1 and c2. The
-figures below are from the model bench at 9fbd7f1 (schematic with mixer_core extracted for
-the block runs, model for the last row):
+negative, and C1 again. The model bench runs it at ±1 V and at ±0.5 V, and half the
+difference of each pair of records takes out every step that does not follow the input, such
+as the T lines' unequal coupling into the summing nodes (about 0.7 mV on the output at tt).
+For each dump ``scripts/cacsync_model.tcl`` takes the output at tick 7.5 and the area of the
+output less that value from the DCI rise to tick 7.5. The area grows faster than the step:
+the first C1 dump, which starts from zero, gives −24.2, −27.1 and −40.4 ns per volt of step
+for steps of 0.154, 0.309 and 0.617 V at tt (the same deck at ±0.5, ±1 and ±2 V, by hand at
+13f3735). Each bank's area is therefore fitted as old·v_old + step·dv + step_cube·dv³ over
+its four dumps (least squares), with dv = v_new − v_old, and the slot with no bank as
+none·v_old + none_cube·v_old³. A bank's cubic in v_old is left out, because the deck's old
+outputs stay below 0.5 V and the detector's reach 1 V. A first fit that held one diverged
+there and read 1.4% of gain loss and −47 dBc of beat. The model puts each dump's area out as
+a pulse one τ wide at the DCI rise, so the period means see it and the values at tick 7.5
+stay as they were. The same readings, with the model's dump equation solved for q, give each
+bank's packet into the integrator, which the model now takes as c1 and c2. The figures below
+are from the model bench at 13f3735 (schematic with mixer_core extracted for the block runs,
+model for the last row):
 
 ============================================ =============== =============== ===============
 Coefficient or reading                       tt              ss              ff
 ============================================ =============== =============== ===============
-spike_step1, per volt of C1's step           −27.1 ns        −27.8 ns        −27.0 ns
-spike_step2, per volt of C2's step           −24.2 ns        −24.2 ns        −24.7 ns
-spike_old1, per volt of old output, C1       −2.53 ns        −2.40 ns        −2.64 ns
-spike_old2, the same with C2                 −2.16 ns        −1.95 ns        −2.33 ns
-spike_none, no bank                          +1.20 ns        +1.41 ns        +1.12 ns
+spike_step1, per volt of C1's step           −23.0 ns        −22.2 ns        −24.2 ns
+spike_step1_cube, per volt cubed             −43.2 ns        −59.7 ns        −29.5 ns
+spike_step2, per volt of C2's step           −22.8 ns        −22.3 ns        −23.7 ns
+spike_step2_cube                             −23.5 ns        −32.0 ns        −16.6 ns
+spike_old1, per volt of old output, C1       −3.40 ns        −3.60 ns        −3.24 ns
+spike_old2, the same with C2                 −2.42 ns        −2.31 ns        −2.52 ns
+spike_none, no bank                          +1.18 ns        +1.35 ns        +1.11 ns
+spike_none_cube                              +0.10 ns        +0.30 ns        +0.04 ns
 τ (OTA settle run)                           13.3 ns         12.5 ns         14.2 ns
 Lowest output, C1 dump from zero to +0.309 V −0.151 V        −0.151 V        −0.147 V
 Time of that lowest output after DCI rises   2.5 ns          2.8 ns          2.3 ns
 Model gain with the spike less without       −0.192%         −0.179%         −0.203%
 ============================================ =============== =============== ===============
 
+The lowest output is from the ±1 V records, and the last row from the linear fit of 9fbd7f1
+(the model with its spike rows set to zero, on the same table otherwise).
+
 The step terms hold nearly all of it. A C1 packet first throws the output half its step the
 wrong way, so its area is about twice τ per volt of step. The steps of a settled LO period
-sum to zero, but C1's steps weigh 12% more than C2's and the old-output terms of every dump
+sum to zero, but C1's steps weigh more than C2's and the old-output terms of every dump
 have one sign, which leaves −0.19% of gain. For the chopped OTA this is the form to compare:
-spike_step1 against τ (2.04 at tt) and the first excursion against the step (−0.49 at tt).
-Capacitance added at the pair's gates deepens the excursion, and a faster OTA shortens it.
+the first C1 dump's area per volt of step against τ (27.1 ns against 13.3 ns at tt, at a
+0.309 V step) and its first excursion against the step (−0.49 at tt). Capacitance added at
+the pair's gates deepens the excursion, and a faster OTA shortens it.
 
 The packets into the integrator are smaller than the mixer bench's, whose summing nodes are
 held by 1 nF: C1 by 0.098%, 0.147% and 0.082% and C2 by 0.052%, 0.112% and 0.022% at tt, ss
@@ -1007,17 +1020,19 @@ beat_h3 from the model):
 Model                                                    tt      ss      ff      Runs
 ======================================================== ======= ======= ======= =======================
 No spike, c1 and c2 from the mixer bench at 100 pF       0.221%  0.250%  0.214%  CI run of dc42b36
-Spike carried                                            0.028%  0.070%  0.010%  by hand before 9fbd7f1
+Spike carried, linear                                    0.028%  0.070%  0.010%  by hand before 9fbd7f1
 Mixer bench at 1 nF                                      0.065%  0.108%  0.048%  by hand before 9fbd7f1
 Packets from the spike runs                              0.009%  0.021%  0.003%  9fbd7f1
+Spike cubic in the step                                  0.024%  0.040%  0.014%  13f3735
 ======================================================== ======= ======= ======= =======================
 
-The model's beat_h3 moved from −108.26, −102.01 and −110.11 dBc (tt, ss and ff, CI run of
-dc42b36) to −108.29, −102.05 and −110.11 dBc (9fbd7f1). The spike is linear in the output, so the beat's third harmonic does not move. The whole
-detector reads its gain 0.008% lower at reltol 1e-4 than at the 1e-3 of its CI run (Solver
+The model's beat_h3 was −108.26, −102.01 and −110.11 dBc (tt, ss and ff, CI run of dc42b36),
+−108.29, −102.05 and −110.11 dBc with the linear spike (9fbd7f1), and is −103.96, −115.17 and
+−103.72 dBc with the cubic (13f3735). At ss the spike's cubic works against the OTA gain
+curve's, which had set the ss figure before. The whole detector reads its gain 0.008% lower at reltol 1e-4 than at the 1e-3 of its CI run (Solver
 share of small differences), which would bring tt to 0.001%. The spike deck's own solver
 share is small: a copy at reltol 1e-5 (tt, one polarity, before the two-polarity form) gave
-every coefficient within 0.03% of its value at 1e-4.
+every linear coefficient within 0.03% of its value at 1e-4.
 
 What the model still leaves out: the input-free steps of the T lines and the other switch
 edges, which the two-polarity fit takes out and which cancel over an LO period; the

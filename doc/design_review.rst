@@ -178,10 +178,11 @@ detect bench. U2's repair belongs to the drawing of the channel.
        the period means, which is most of the model's 0.22% gap.
      - high
      - The model carries each dump's area as a pulse, fitted from
-       ``benches/dump_spike.sp`` at the corner (two polarities, five dumps), and takes
+       ``benches/dump_spike.sp`` at the corner (two polarities at two levels, five dumps,
+       cubic in the step), and takes
        the banks' packets into the integrator from the same runs.
-     - agree_pct at every corner in CI: 0.009%, 0.021% and 0.003% at tt, ss and ff
-       (model bench at 9fbd7f1, model and schematic), against 0.221%, 0.250% and 0.214%
+     - agree_pct at every corner in CI: 0.024%, 0.040% and 0.014% at tt, ss and ff
+       (model bench at 13f3735, model and schematic), against 0.221%, 0.250% and 0.214%
        before. The spike's coefficients and size are in the design notes (The dump's
        spike), and ``tests/model.test`` checks the fit on records of known areas.
    * - U2
