@@ -21,17 +21,19 @@ XCLP outp 0 cap_cmim w=25.8e-6 l=25.8e-6
 XCLN outn 0 cap_cmim w=25.8e-6 l=25.8e-6
 Bcs xota.cs 0 v=(v(outp) + v(outn))/2 - v(vcm) + v(vbn)
 
-* Cf with Cd across it (DCI closed), and Cf alone (Cd in reset), from the output side at AC
+* Cf with Cd across it (DCI closed), and Cf alone (Cd in reset), from the output side at AC.
+* The outputs are driven differentially so that no AC current returns through the bias
+* cell's VCM and VCMI, which would move them by millivolts and read Cf and Cd 0.04% low.
 xinta fsa fna oa ona vcm vcmi vdd 0 0 vdd 0 vdd vdd 0 integrator
 Vfsa fsa vcmi 0
 Vfna fna vcmi 0
-Voa oa vcm dc 0 ac 1
-Vona ona vcm 0
+Voa oa vcm dc 0 ac 0.5
+Vona ona vcm dc 0 ac 0.5 180
 xintb fsb fnb ob onb vcm vcmi 0 vdd vdd 0 0 vdd vdd 0 integrator
 Vfsb fsb vcmi 0
 Vfnb fnb vcmi 0
-Vob ob vcm dc 0 ac 1
-Vonb onb vcm 0
+Vob ob vcm dc 0 ac 0.5
+Vonb onb vcm dc 0 ac 0.5 180
 
 * Input of both channels' sampling banks from a 1 kohm leg a side: C1 sampling (even slots)
 * and C2 sampling (odd slots), the other bank dumping into summing nodes held at VCMI
@@ -69,8 +71,8 @@ wrdata gain.dat vout vsum
 
 * capacitors at 10 kHz, the sampling input at the LO frequency
 ac lin 1 10k 10k
-let c_with_cd = abs(imag(i(vfsa)))/(2*pi*10k)
-let c_alone = abs(imag(i(vfsb)))/(2*pi*10k)
+let c_with_cd = abs(imag(i(vfsa) - i(vfna)))/(2*pi*10k)
+let c_alone = abs(imag(i(vfsb) - i(vfnb)))/(2*pi*10k)
 ac lin 1 $&fin $&fin
 let z1 = (v(in1p) - v(in1n))/((i(vs1n) - i(vs1))/2)
 let z2 = (v(in2p) - v(in2n))/((i(vs2n) - i(vs2))/2)
