@@ -604,11 +604,11 @@ as a white error on each sample come from a seeded generator. The model bench
 ================= ========================================================================== ============================= ===================
 Parameter         Block run                                                                  At tt                         Carries
 ================= ========================================================================== ============================= ===================
-c1, c2            benches/dump_spike.sp: each bank's packet into the integrator, per volt    944.45 and 666.69 fF          conversion gain
-cf, cd            benches/model_blocks.sp: AC from the output, Cd across Cf and in reset     2614 and 444.9 fF             gain and pole
+c1, c2            benches/dump_spike.sp: each bank's packet into the integrator, per volt    944.87 and 666.99 fF          conversion gain
+cf, cd            benches/model_blocks.sp: AC from both outputs, Cd across Cf and in reset   2615 and 445.1 fF             gain and pole
 gain rows         benches/model_blocks.sp: DC servo of the OTA over ±1.6 V of output         38,600 at 0 V, 16,100 at      finite-gain loss
                                                                                              1.55 V
-aperture1, 2      benches/clkdrv_skew.sp (CLK to TI1, TI2) less the input lag of both        −2.28 and −1.44 ns            phase
+aperture1, 2      benches/clkdrv_skew.sp (CLK to TI1, TI2) less the input lag of both        −2.24 and −1.53 ns            phase
                   channels' banks from a 1 kohm leg
 tau, slew         benches/ota_settle.sp: largest C1 packet                                   13.3 ns, 220 V/us             incomplete settling
 temp_k, ota_sigma the blocks run's temperature; the OTA's in-band noise from                 300 K, 11.8 uV in band        dynamic range
@@ -618,19 +618,19 @@ spike_*           benches/dump_spike.sp: the dip's area at each kind of dump    
 ================= ========================================================================== ============================= ===================
 
 The mixer bench (``benches/mixer.sp``) still runs in the model bench, and the table's comment
-row gives the packets against its c1 and c2 (−0.10% and −0.05% at tt).
+row gives the packets against its c1 and c2 (−0.054% and −0.008% at tt, 2ed1198).
 
 Against G0, at full scale and 30 degrees on the same 27-clock record and settled reading as
-the detect bench (``signoff sim`` of model at 13f3735, model and schematic with mixer_core
+the detect bench (``signoff sim`` of model at 2ed1198, model and schematic with mixer_core
 extracted):
 
 ====== ============== ============== ============ ============= ==========
 Corner Model gain     Transistor     Model phase  Transistor    agree_pct
        against G0     gain           error        phase error
 ====== ============== ============== ============ ============= ==========
-tt     −0.310%        −0.285%        −0.066°      −0.087°       0.024%
-ss     −0.421%        −0.381%        −0.067°      −0.089°       0.040%
-ff     −0.193%        −0.178%        −0.068°      −0.074°       0.014%
+tt     −0.310%        −0.285%        −0.066°      −0.087°       0.025%
+ss     −0.421%        −0.381%        −0.068°      −0.089°       0.040%
+ff     −0.193%        −0.178%        −0.068°      −0.074°       0.015%
 ====== ============== ============== ============ ============= ==========
 
 The model's gain carries the dips at every dump (−0.19% at tt), the packets into the
@@ -1011,7 +1011,131 @@ held by 1 nF: C1 by 0.098%, 0.147% and 0.082% and C2 by 0.052%, 0.112% and 0.022
 and ff. The two dumps of each bank give the same packet to 0.05%, the summing node at tick 7.5
 sits 8 uV from its rest per 0.3 V of output (a gain of 38,600, so no charge waits there), the
 no-bank dump gives the AC damping ratio of Cf and Cd to 0.015%, and a reading at tick 15.5
-gives the same packets as one at tick 7.5. Where the 0.1% goes has not been found.
+gives the same packets as one at tick 7.5. Most of it was the blocks run's measurement of Cf
+and Cd (below).
+
+Packets against the mixer bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The packets that the model bench fitted from the spike runs at 9fbd7f1 came out smaller than
+the mixer bench's c1_ff and c2_ff, by 0.098% and 0.052% at tt, 0.147% and 0.112% at ss and
+0.082% and 0.022% at ff. At tt and ss most of this was not charge lost on the way. The
+blocks run read Cf and Cd too low, and the spike fit, which solves the dump equation for q
+with those values, handed the error on to the packets. Two things cause it.
+
+- The blocks run drove one output of each integrator with 1 V against the bias cell's VCM
+  and held the summing node at the bias cell's VCMI. The AC current through Cf and Cd
+  returns through those two bias outputs, which moved by a few millivolts (2.6 mV on VCM and
+  1.5 mV on VCMI with one integrator driven), so the capacitors did not see the 1 V that the
+  deck assumed. When both outputs are driven with 0.5 V in opposite phase and the
+  capacitance is taken from the difference of the two summing-node currents, the return
+  currents cancel and the run reads exactly the drawn values (47 and 8 units plus the 32 fF
+  and 5.4 fF loads, 2615.12 and 445.08 fF at tt). Driven single-ended against ideal VCM and
+  VCMI sources, it reads the same.
+- The summing node also sees the gate-drain capacitance of the OTA's input pair to the
+  folding node, which follows the output by 0.83% at tt (0.87% at ss). This acts as 0.45 fF
+  more across Cf at every corner, and the blocks run, which measures the integrator alone,
+  misses it.
+
+Cf and Cd per side from each way of measuring:
+
+====== ==================== ==================== ====================
+Corner Blocks run (9fbd7f1) Differential drive   Differential, OTA on
+====== ==================== ==================== ====================
+tt     2613.97, 444.88 fF   2615.12, 445.08 fF   2615.57, 445.08 fF
+ss     2868.72, 488.24 fF   2871.65, 488.74 fF   2872.11, 488.74 fF
+ff     2358.25, 401.36 fF   2358.62, 401.43 fF   2359.08, 401.43 fF
+====== ==================== ==================== ====================
+
+The same spike records, fitted with each pair, give these packets (C1, C2) against the
+mixer bench:
+
+====== ================== ================== ====================
+Corner Blocks run         Differential drive Differential, OTA on
+====== ================== ================== ====================
+tt     −0.098%, −0.052%   −0.054%, −0.008%   −0.040%, +0.008%
+ss     −0.147%, −0.112%   −0.045%, −0.010%   −0.032%, +0.004%
+ff     −0.082%, −0.022%   −0.066%, −0.006%   −0.050%, +0.011%
+====== ================== ================== ====================
+
+The blocks run now drives both outputs in opposite phase (``ac 0.5`` and ``ac 0.5 180``) and
+takes each capacitance from ``abs(imag(i(vfsa) - i(vfna)))/(2*pi*10k)``, from 2ed1198 on.
+The gain rows do not change. The banks' input lag does, because the single-ended sources
+were active in the 100 kHz analysis as well and moved VCM and VCMI there: at tt lag1 goes
+from 3.152 to 3.110 ns and lag2 from 2.317 to 2.399 ns (0.003° at 100 kHz). The OTA's
+0.45 fF is not carried. An OTA on each integrator in the same deck reads it, but the two
+extra OTAs load the shared bias cell and move the servo's gain rows (38,576 to 38,928 near
+0 V at tt, 4,788 to 6,335 at 1.55 V at ss), so it would need a bias cell or a deck of its
+own. It is worth about 0.014% of both packets.
+
+About 0.02% of what is left is already in the banks' charge in the spike deck's tick
+pattern. In a copy of the spike deck in which the integrator and OTA are replaced by the
+mixer bench's 1 nF per side, the banks' charge read at tick 7.5 differs from the mixer
+bench's, C1 by −0.018% and −0.027% (slots b and f) and C2 by +0.009% and +0.032% (slots c and
+e) at tt, with the same pattern at ss and ff. The slot with no bank also moves the summing
+nodes by −0.24 uV in that copy, a charge equal to 0.025% of a C1 packet, so some
+input-dependent charge reaches the summing nodes outside the dumps. The mixer bench reads its
+packets 50 ns after the dump switch opens, while the spike deck reads at tick 7.5 with it
+still closed. Ideal VCM and VCMI sources and 0.5 ns edges each move these figures by less
+than 0.005%. A further 0.01% (ss) to 0.025% (ff) of both packets is not accounted for.
+
+The integrator itself reads a known charge right. With no input and an ideal current pulse of
+exactly a C1 or C2 full-scale packet into each summing node at every dump, the spike fit
+returns the injected packets to within 0.005% with Cf and Cd from differential drive and
+the OTA on, and 0.064% (C1) and 0.059% (C2) low with the old blocks run's values.
+
+That injection test needs a fine time step. With the spike deck's 0.5 ns step limit, a 21 ns
+current pulse with 1 ns corners read 0.017 to 0.023% low, and the loss went away with a
+0.05 ns limit, with the pulse 100 ns after the DCI edge, or with Cd held across Cf
+throughout. It did not respond to reltol (1e-6), so we read it as a charge error of the
+integration where the pulse meets the DCI edge, not as a circuit effect. The real spike runs
+and the mixer run do not have it: their packets moved by 0.0002% or less at a 0.05 ns limit.
+
+A level or frequency dependence of the capacitances is ruled out. With the OTA on, Cf moves
+by 0.004 fF at 0.3 V and 0.016 fF at 0.6 V of differential output, and not at all at 1 kHz.
+Two input-dependent steps fall between the spike deck's readings. The opening of DCI at tick
+8 takes 0.013 to 0.017% of the output, and the edges at tick 15 of a dump slot (the bank's
+dump switch opening, the other bank's sampling switches) move it by a further 0.06 to
+0.11 mV. The fit books both into the next dump's packet, and the no-bank dump reads the
+damping ratio 0.018% below the AC values with the OTA on.
+
+These runs are ``signoff sim`` at 9fbd7f1 of a configuration outside the repository with the
+cells and ``[spice]`` of ``signoff/netlist.toml``, on copies of the benches named, schematic
+with mixer_core extracted where it is present. Packets are given against the mixer bench at
+the same corner, and injected ones against the charge injected (945.38 and 667.04 fF a
+volt). "Fixed" marks Cf and Cd from differential drive with the OTA on.
+
+=============================================== ====== =====================================================
+Run                                             Corner Result
+=============================================== ====== =====================================================
+model bench as at 9fbd7f1                       tt     C1 −0.098%, C2 −0.052%, agree_pct 0.0092%
+blocks, mixer and spike runs as at 9fbd7f1      ss     C1 −0.147%, C2 −0.112%
+blocks, mixer and spike runs as at 9fbd7f1      ff     C1 −0.082%, C2 −0.022%
+spike deck with 1 nF a side, read at tick 7.5   tt     C1 −0.018%, −0.027%, C2 +0.009%, +0.032%
+spike deck with 1 nF a side, read at tick 7.5   ss     C1 −0.016%, −0.025%, C2 +0.002%, +0.025%
+spike deck with 1 nF a side, read at tick 7.5   ff     C1 −0.021%, −0.030%, C2 +0.017%, +0.041%
+the same, ideal VCM and VCMI                    tt     within 0.002% of the run above
+the same, 0.5 ns edges                          tt     within 0.005%
+the same, 0.1 ns step limit                     tt     within 0.001%
+integrator alone, outputs driven differentially tt     Cf 2615.12 fF, Cd 445.08 fF (2614.47 fF single-ended)
+the same with the OTA on                        tt     Cf 2615.57 fF, Cd 445.08 fF, folding node at 0.83%
+the same at 0.3 V, 0.6 V and at 1 kHz           tt     Cf +0.004, +0.016 and 0 fF
+blocks deck, differential drive                 tt     Cf and Cd as above, lag1 3.110 ns, lag2 2.399 ns
+blocks deck, differential drive, OTA on         tt     Cf 2615.57 fF, gain rows moved (see above)
+no input, ideal packets, 0.05 ns step limit     tt     −0.064%, −0.059%, or −0.005%, 0.000% (fixed)
+no input, ideal packets, 0.5 ns step limit      tt     −0.023%, −0.008% (fixed)
+no input, ideal packets, 0.5 ns step limit      ss     −0.017%, −0.017% (fixed)
+no input, ideal packets, 0.5 ns step limit      ff     −0.020%, −0.016% (fixed)
+the same, ideal OTA and no mixer                tt     first dump 0.017% low
+the same, 0.05 ns step limit                    tt     exact
+the same, pulse 100 ns after the DCI edge       tt     exact
+the same, Cd always across Cf                   tt     exact
+spike deck as at 9fbd7f1, 0.05 ns step limit    tt     within 0.0002% of that run
+mixer bench, 0.05 ns step limit                 tt     C1 945.381 fF, C2 667.039 fF
+=============================================== ====== =====================================================
+
+Agreement through these steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Agreement and the beat's third harmonic through these steps (agree_pct from the model bench,
 beat_h3 from the model):
@@ -1024,6 +1148,7 @@ Spike carried, linear                                    0.028%  0.070%  0.010% 
 Mixer bench at 1 nF                                      0.065%  0.108%  0.048%  by hand before 9fbd7f1
 Packets from the spike runs                              0.009%  0.021%  0.003%  9fbd7f1
 Spike cubic in the step                                  0.024%  0.040%  0.014%  13f3735
+Cf and Cd from differential drive                        0.025%  0.040%  0.015%  2ed1198
 ======================================================== ======= ======= ======= =======================
 
 The model's beat_h3 was −108.26, −102.01 and −110.11 dBc (tt, ss and ff, CI run of dc42b36),

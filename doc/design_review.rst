@@ -181,8 +181,8 @@ detect bench. U2's repair belongs to the drawing of the channel.
        ``benches/dump_spike.sp`` at the corner (two polarities at two levels, five dumps,
        cubic in the step), and takes
        the banks' packets into the integrator from the same runs.
-     - agree_pct at every corner in CI: 0.024%, 0.040% and 0.014% at tt, ss and ff
-       (model bench at 13f3735, model and schematic), against 0.221%, 0.250% and 0.214%
+     - agree_pct at every corner in CI: 0.025%, 0.040% and 0.015% at tt, ss and ff
+       (model bench at 2ed1198, model and schematic), against 0.221%, 0.250% and 0.214%
        before. The spike's coefficients and size are in the design notes (The dump's
        spike), and ``tests/model.test`` checks the fit on records of known areas.
    * - U2

@@ -81,8 +81,8 @@ is 27 clocks (33 for linearity), from which the measurement scripts take the set
 of the integrator's one decay (design notes, Cost of verification). The model takes its
 parameters from block runs at each corner, including the spike that every dump puts on the
 output while the OTA settles (about 0.19% of gain over a period) and the banks' packets into
-the integrator, and agrees with the transistors within 0.014 to 0.040% (model bench at
-13f3735). It leaves out the switch edges' input-free steps and the level-dependent term that
+the integrator, and agrees with the transistors within 0.015 to 0.040% (model bench at
+2ed1198). It leaves out the switch edges' input-free steps and the level-dependent term that
 gives the transistors' beat its third harmonic (design notes, The dump's spike, and Beat on
 the transistors).
 
