@@ -17,7 +17,8 @@
 * Whole-detector runs use the standard reltol and trtol. With reltol 1e-4 and trtol cut to
 * 1 for the XSPICE bridges, the step after the first edge out of reset collapses (timestep
 * too small), and the run costs two and a half times as much.
-.options klu reltol=1e-3 xtrtol=7
+* chgtol is ngspice's own default, written out so that a bench can set it from its command line.
+.options klu reltol=1e-3 xtrtol=7 chgtol=1e-14
 
 * Transients start from zero (uic) and the reset time brings the bias up. Under MOS and
 * resistor mismatch together the operating point of the whole detector does not converge,

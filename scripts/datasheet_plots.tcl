@@ -86,8 +86,8 @@ cacsync::main datasheet_plots.tcl {
     datasheet::write_rows [file join $work compression.dat] $rows
     set linearity [file join $spec linearity tt]
     set base [file join $linearity zero detect.dat]
-    lassign [cacsync::settled_iq [file join $linearity fs detect.dat] 3.1640625e-6 4 $base] full
-    lassign [cacsync::settled_iq [file join $linearity lo detect.dat] 3.1640625e-6 4 $base] low
+    lassign [cacsync::settled_iq [file join $linearity fs detect.dat] 5.6640625e-6 3 $base] full
+    lassign [cacsync::settled_iq [file join $linearity lo detect.dat] 5.6640625e-6 3 $base] low
     datasheet::write_rows [file join $work compression_circuit.dat] \
         [list [list 1.0 [expr {100.0 * ($full / (10.0 * $low) - 1.0)}]]]
 

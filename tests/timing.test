@@ -561,10 +561,10 @@ test timing-7 {the supply window past the end of its record} -body {
     timing::changed supply signoff/cacsync.toml {supply.dat 15.6e-6 2} {supply.dat 16.6e-6 2}
 } -result {{signoff/cacsync.toml, bench supply: supply.tcl window ends at 3.66e-05, after the end of the supply record (3.58203125e-05)}}
 
-test timing-8 {linearity without its longer records} -body {
-    timing::changed records signoff/detector_benches.toml {lo amp=0.1 theta=0 nslots=33} \
-        {lo amp=0.1 theta=0}
-} -result {{signoff/detector_benches.toml, bench linearity: linearity.tcl window ends at 4.31640625e-05, after the end of the lo record (3.58203125e-05)}}
+test timing-8 {a linearity record too short for its window} -body {
+    timing::changed records signoff/detector_benches.toml {lo amp=0.1 theta=0 reltol=1e-4} \
+        {lo amp=0.1 theta=0 nslots=20 reltol=1e-4}
+} -result {{signoff/detector_benches.toml, bench linearity: linearity.tcl window ends at 3.56640625e-05, after the end of the lo record (2.70703125e-05)}}
 
 test timing-9 {the model bench's record length} -body {
     timing::changed clocks signoff/cacsync.toml {5.6640625e-6 3 27} {5.6640625e-6 3 33}
@@ -582,9 +582,9 @@ test timing-12 {the detect bench's RST_N tick in the Makefile} -body {
     timing::changed makefile Makefile {$< $@ 26 1400} {$< $@ 27 1400}
 } -result {{Makefile, clock_detect.txt: the RST_N release tick is 27, expected 26}}
 
-test timing-13 {too few CLK cycles for the linearity records} -body {
-    timing::changed cycles Makefile {$< $@ 26 1400} {$< $@ 26 500}
-} -result {{Makefile, clock_detect.txt: 500 CLK cycles end before the longest run (33 sample clocks, 4.33203125e-05 s)}}
+test timing-13 {too few CLK cycles for the detector's records} -body {
+    timing::changed cycles Makefile {$< $@ 26 1400} {$< $@ 26 400}
+} -result {{Makefile, clock_detect.txt: 400 CLK cycles end before the longest run (27 sample clocks, 3.58203125e-05 s)}}
 
 test timing-14 {the LO period of the measurement scripts} -body {
     timing::changed lo scripts/cacsync_measure.tcl {variable lo_period 10e-6} {variable lo_period 20e-6}
@@ -604,7 +604,7 @@ test timing-17 {the settling window of the model's parameters} -body {
 
 test timing-18 {a deck with another reset tick disagrees with every copy of it} -body {
     timing::changed deck benches/detector.inc {nrst=26} {nrst=27}
-} -result {{signoff/cacsync.toml, bench tones: tones.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/cacsync.toml, bench model: model.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench detect: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench linearity: linearity.tcl window starts at 3.1640625e-06, before t0 (3.2421875e-06)} {benches/characterisation.toml, bench input_high: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench input_low: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {Makefile, clock_detect.txt: the RST_N release tick is 26, expected 27} {tb/cacsync_model_tb.sv: NRST is 26, expected 27} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {scripts/datasheet_plots.tcl: settled_iq window starts at 3.1640625e-06, before t0 (3.2421875e-06)} {scripts/datasheet_plots.tcl: settled_iq window starts at 3.1640625e-06, before t0 (3.2421875e-06)}}
+} -result {{signoff/cacsync.toml, bench tones: tones.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/cacsync.toml, bench model: model.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench detect: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench linearity: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench input_high: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench input_low: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {Makefile, clock_detect.txt: the RST_N release tick is 26, expected 27} {tb/cacsync_model_tb.sv: NRST is 26, expected 27} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks}}
 
 # copies that cannot be checked
 

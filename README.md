@@ -77,7 +77,7 @@ start).
 The analog leaf cells are xschem schematics with estimated wire loads, except mixer_core,
 which is drawn and simulated as its extracted layout (capacitance only) in every bench that
 contains it. DVDD is 1.2, 1.08 and 1.32 V at the three corners. Every whole-detector record
-is 27 clocks (33 for linearity), from which the measurement scripts take the settled output
+is 27 clocks, from which the measurement scripts take the settled output
 of the integrator's one decay (design notes, Cost of verification). The model takes its
 parameters from block runs at each corner and agrees with the transistors within 0.22 to
 0.25%. The transistors lose about 0.2% more gain than the model's block parameters explain,
