@@ -132,9 +132,9 @@ A review of the corners, layout and model work added S1 and S2, listed last.
      - A CI budget of 150 min of CPU. Each lever is measured and recorded: step limit,
        tolerances, integration method, clock-driver device count, shorter records for the
        tones and linearity benches, the startup bench's step limit. Adopted: drivers
-       without a complement on the T and D lines, and 27-clock records (33 for linearity)
-       read as the settled value of the integrator's one decay, each response less a run
-       with no input, and the startup bench's 5 ns step limit held over the ramps only.
+       without a complement on the T and D lines, and 27-clock records read as the
+       settled value of the integrator's one decay, each response less a run with no
+       input, and the startup bench's 5 ns step limit held over the ramps only.
      - Design notes, Cost of verification, with the before and after figures of each
        lever; the CPU and wall time of each landing's ``.ci/run`` in its closing note
        (125.8 min of CPU in the CI run of d25f622, the model and its fault included).
@@ -206,6 +206,5 @@ detect bench. U1 is not repaired yet, and U2's repair belongs to the drawing of 
        tighter tolerance, and runs tighter where the share passes a fifth of its row's
        margin.
      - ``make convergence`` at tt: only compression passes that bound (share −0.061%
-       against 0.027%), and the linearity bench still runs at reltol 1e-3 in CI, which
-       ``signoff/pending`` lists. ``make transistor-beat`` sets the beat on the
-       transistors beside the model's.
+       against 0.027%), so the linearity bench runs at reltol 1e-4 with chgtol 1e-13 in
+       CI. ``make transistor-beat`` sets the beat on the transistors beside the model's.
