@@ -1,12 +1,16 @@
 * cacsync detect: full-scale 100 kHz tone at 30 degrees, I/Q vector error
-.param amp=1.0 fin=100k theta=30 pol=1
+.param amp=1.0 fin=100k theta=30 pol=1 step_limit=10n
 .include detector.inc
 
-.csparam tstop={tstop}
+.csparam tstop={tstop} step_limit={step_limit}
 
 .control
 save v(outip) v(outin) v(outqp) v(outqn)
-tran 10n $&tstop uic
+
+* The step limit is given apart from the 10 ns tran step, because ngspice takes its first
+* step from the tran step. With a 20 ns tran step the first point failed under mismatch
+* (timestep too small at node iref while the bias starts from zero).
+tran 10n $&tstop 0 $&step_limit uic
 let vi = v(outip) - v(outin)
 let vq = v(outqp) - v(outqn)
 wrdata detect.dat vi vq

@@ -134,7 +134,8 @@ A review of the corners, layout and model work added S1 and S2, listed last.
        tones and linearity benches, the startup bench's step limit. Adopted: drivers
        without a complement on the T and D lines, and 27-clock records read as the
        settled value of the integrator's one decay, each response less a run with no
-       input, and the startup bench's 5 ns step limit held over the ramps only.
+       input, the startup bench's 5 ns step limit held over the ramps only, and a 20 ns
+       step limit in the tones bench.
      - Design notes, Cost of verification, with the before and after figures of each
        lever; the CPU and wall time of each landing's ``.ci/run`` in its closing note
        (125.8 min of CPU in the CI run of d25f622, the model and its fault included).
