@@ -18,7 +18,7 @@ BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 CONFIGS := signoff/cacsync.toml signoff/mixer_core.toml
 
 .PHONY: all netlists rtl bench-inputs layout extract layout-png flow flow-png detect datasheet-plots test tcltest seq-check seq-bench signoff clean
-.PHONY: crossings mismatch input-range convergence transistor-beat
+.PHONY: crossings mismatch input-range convergence transistor-beat level-dependence
 
 all: netlists rtl bench-inputs layout extract
 
@@ -170,6 +170,12 @@ build/%_tight.sp: benches/%.sp
 transistor-beat: all build/bench/clock_beat.txt
 	@status=0; signoff sim benches/beat.toml beat_full beat_half beat_full_coarse --corner tt --out build/beat \
 	    > build/beat.txt 2>&1 || status=$$?; cat build/beat.txt; exit $$status
+
+# The detector's level dependence at every corner at reltol 1e-5, for the comparison with the
+# model's level_change_pct (benches/level.toml). On three cores it takes about LEVEL_WALL of wall.
+level-dependence: all
+	@status=0; signoff sim benches/level.toml linearity_converged --corner tt,ss,ff --out build/level \
+	    > build/level.txt 2>&1 || status=$$?; cat build/level.txt; exit $$status
 
 clean:
 	rm -rf build

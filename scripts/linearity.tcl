@@ -3,7 +3,9 @@
 #
 # Runs fs (2 Vpp) and lo (0.2 Vpp), each less the run zero with no input; each response is the
 # settled I and Q of PERIODS (at least 3) whole LO periods from T_START. The offset is the
-# zero run's mean over its last LO period.
+# zero run's mean over its last LO period. level_change_pct is the same change with its sign
+# (positive where full scale gains more than ten times 0.2 Vpp), as model.tcl prints it for the
+# model.
 
 source [file join [file dirname [info script]] cacsync_measure.tcl]
 
@@ -20,5 +22,6 @@ cacsync::main linearity.tcl {
     }
     lassign [cacsync::last_period_iq $zero $start $periods] i q
     list compression_pct [cacsync::compression_pct $amplitude(fs) $amplitude(lo)] \
+        level_change_pct [expr {100.0 * ($amplitude(fs) / (10.0 * $amplitude(lo)) - 1.0)}] \
         offset_mv [expr {1e3 * hypot($i, $q)}]
 }

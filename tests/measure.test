@@ -232,7 +232,7 @@ test tones-4 {a missing run with no input fails} -setup {
     removeDirectory tones_no_zero
 } -result {1 {tones.tcl: no such file: *zero/detect.dat}} -match glob
 
-test linearity-1 {full scale 2% short of ten times the low level} -setup {
+test linearity-1 {full scale 2% short of ten times the low level, signed as a loss} -setup {
     set directory [makeDirectory linearity]
 } -body {
     write_run $directory zero 0.0 0.0
@@ -240,10 +240,11 @@ test linearity-1 {full scale 2% short of ten times the low level} -setup {
     write_polar $directory lo 0.1 0.5
     lassign [run_script linearity.tcl $directory 20e-6 4] code output
     list $code [near [dict get [figures $output] compression_pct] 2.0 1e-4] \
+        [near [dict get [figures $output] level_change_pct] -2.0 1e-4] \
         [near [dict get [figures $output] offset_mv] [expr {1e3 * hypot(0.3, -0.2)}] 1e-3]
 } -cleanup {
     removeDirectory linearity
-} -result {0 1 1}
+} -result {0 1 1 1}
 
 test linearity-3 {the offset is the run with no input, over its last LO period} -setup {
     set directory [makeDirectory linearity_offset]
@@ -259,17 +260,18 @@ test linearity-3 {the offset is the run with no input, over its last LO period} 
     removeDirectory linearity_offset
 } -result {0 1}
 
-test linearity-2 {expansion reads as a positive percentage too} -setup {
+test linearity-2 {expansion reads as a positive percentage too, and keeps its sign} -setup {
     set directory [makeDirectory linearity_up]
 } -body {
     write_run $directory zero 0.0 0.0
     write_polar $directory fs 1.03 0.5
     write_polar $directory lo 0.1 0.5
     lassign [run_script linearity.tcl $directory 20e-6 4] code output
-    list $code [near [dict get [figures $output] compression_pct] 3.0 1e-4]
+    list $code [near [dict get [figures $output] compression_pct] 3.0 1e-4] \
+        [near [dict get [figures $output] level_change_pct] 3.0 1e-4]
 } -cleanup {
     removeDirectory linearity_up
-} -result {0 1}
+} -result {0 1 1}
 
 test linearity-4 {a missing run with no input fails} -setup {
     set directory [makeDirectory linearity_no_zero]
