@@ -18,7 +18,7 @@ BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 CONFIGS := signoff/cacsync.toml signoff/mixer_core.toml
 
 .PHONY: all netlists rtl bench-inputs layout extract layout-png flow flow-png detect datasheet-plots test tcltest seq-check seq-bench signoff clean
-.PHONY: crossings mismatch input-range convergence transistor-beat
+.PHONY: crossings mismatch input-range convergence transistor-beat theta-sweep
 
 all: netlists rtl bench-inputs layout extract
 
@@ -179,6 +179,21 @@ build/mixer_1nf.sp: benches/mixer.sp
 transistor-beat: all build/bench/clock_beat.txt
 	@status=0; signoff sim benches/beat.toml beat_full beat_half beat_full_coarse --corner tt --out build/beat \
 	    > build/beat.txt 2>&1 || status=$$?; cat build/beat.txt; exit $$status
+
+# Settled I and Q of a full-scale 100 kHz input at five input phases on the transistors at tt,
+# at reltol 1e-4 and at the deck's own 1e-3, and the model's own sweep (benches/theta.toml).
+# The phases are fitted once signoff has run them. About 30 min of CPU, 20 min on two cores.
+THETA_PHASES := 0:0 22:22.5 45:45 67:67.5 90:90
+THETA_BENCHES := $(foreach p,$(THETA_PHASES),theta_$(firstword $(subst :, ,$(p))) \
+    theta_$(firstword $(subst :, ,$(p)))_coarse) model_theta
+theta_records = $(foreach p,$(THETA_PHASES),$(lastword $(subst :, ,$(p))) \
+    build/theta/spec/theta_$(firstword $(subst :, ,$(p)))$(1)/tt/detect/detect.dat)
+
+theta-sweep: all
+	@status=0; signoff sim benches/theta.toml $(THETA_BENCHES) --corner tt --out build/theta \
+	    > build/theta.txt 2>&1 || status=$$?; cat build/theta.txt; test $$status = 0
+	@echo "reltol 1e-4:"; tclsh scripts/theta.tcl 5.6640625e-6 3 1.0 $(call theta_records,)
+	@echo "reltol 1e-3:"; tclsh scripts/theta.tcl 5.6640625e-6 3 1.0 $(call theta_records,_coarse)
 
 clean:
 	rm -rf build
