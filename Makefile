@@ -18,7 +18,7 @@ BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 CONFIGS := signoff/cacsync.toml signoff/mixer_core.toml
 
 .PHONY: all netlists rtl bench-inputs layout extract layout-png flow flow-png detect datasheet-plots test tcltest seq-check seq-bench signoff clean
-.PHONY: crossings mismatch input-range convergence transistor-beat theta-sweep
+.PHONY: crossings mismatch input-range convergence transistor-beat theta-sweep theta-ideal-cd
 
 all: netlists rtl bench-inputs layout extract
 
@@ -180,12 +180,13 @@ transistor-beat: all build/bench/clock_beat.txt
 	@status=0; signoff sim benches/beat.toml beat_full beat_half beat_full_coarse --corner tt --out build/beat \
 	    > build/beat.txt 2>&1 || status=$$?; cat build/beat.txt; exit $$status
 
-# Settled I and Q of a full-scale 100 kHz input at five input phases on the transistors at tt,
-# at reltol 1e-4 and at the deck's own 1e-3, and the model's own sweep (benches/theta.toml).
-# The phases are fitted once signoff has run them. About 30 min of CPU, 20 min on two cores.
+# Settled I and Q of a 100 kHz input at five input phases on the transistors at tt: full scale
+# at reltol 1e-4 and at the deck's own 1e-3, half scale at 1e-4, and the model's own sweep
+# (benches/theta.toml). The phases are fitted once signoff has run them. About 45 min of CPU,
+# 25 min on two cores.
 THETA_PHASES := 0:0 22:22.5 45:45 67:67.5 90:90
 THETA_BENCHES := $(foreach p,$(THETA_PHASES),theta_$(firstword $(subst :, ,$(p))) \
-    theta_$(firstword $(subst :, ,$(p)))_coarse) model_theta
+    theta_$(firstword $(subst :, ,$(p)))_coarse theta_$(firstword $(subst :, ,$(p)))_half) model_theta
 theta_records = $(foreach p,$(THETA_PHASES),$(lastword $(subst :, ,$(p))) \
     build/theta/spec/theta_$(firstword $(subst :, ,$(p)))$(1)/tt/detect/detect.dat)
 
@@ -194,6 +195,30 @@ theta-sweep: all
 	    > build/theta.txt 2>&1 || status=$$?; cat build/theta.txt; test $$status = 0
 	@echo "reltol 1e-4:"; tclsh scripts/theta.tcl 5.6640625e-6 3 1.0 $(call theta_records,)
 	@echo "reltol 1e-3:"; tclsh scripts/theta.tcl 5.6640625e-6 3 1.0 $(call theta_records,_coarse)
+	@echo "half scale:"; tclsh scripts/theta.tcl 5.6640625e-6 3 0.5 $(call theta_records,_half)
+
+# The full-scale sweep at reltol 1e-4 with Cd's output-side switches ideal
+# (benches/theta_ideal_cd.toml). About 17 min of CPU.
+IDEAL_CD_NETLISTS := $(CELLS:%=build/ideal_cd/%.spice)
+
+theta-ideal-cd: all $(IDEAL_CD_NETLISTS)
+	@status=0; signoff sim benches/theta_ideal_cd.toml $(foreach p,$(THETA_PHASES),ideal_cd_$(firstword $(subst :, ,$(p)))) \
+	    --corner tt --out build/theta-ideal-cd > build/theta-ideal-cd.txt 2>&1 || status=$$?; \
+	    cat build/theta-ideal-cd.txt; test $$status = 0
+	@tclsh scripts/theta.tcl 5.6640625e-6 3 1.0 $(foreach p,$(THETA_PHASES),$(lastword $(subst :, ,$(p))) \
+	    build/theta-ideal-cd/spec/ideal_cd_$(firstword $(subst :, ,$(p)))/tt/detect/detect.dat)
+
+build/ideal_cd/%.spice: build/xschem/%.spice
+	@mkdir -p build/ideal_cd
+	cp $< $@
+
+# Each CMOS pair becomes one switch, and the switch model goes inside the subcircuit.
+build/ideal_cd/integrator.spice: build/xschem/integrator.spice
+	@mkdir -p build/ideal_cd
+	sed -e 's/^XM3N DPO DCI OUTP VSS .*/SM3 DPO OUTP DCI VSS ideal_cd/' -e '/^XM3P OUTP DCIB DPO /d' \
+	    -e 's/^XM4N DNO DCI OUTN VSS .*/SM4 DNO OUTN DCI VSS ideal_cd/' -e '/^XM4P OUTN DCIB DNO /d' \
+	    -e 's/^\*\*\.ends/.model ideal_cd sw vt=1.65 vh=0.2 ron=2k roff=1e13\n**.ends/' $< > $@
+	@test "$$(diff $< $@ | grep -c '^[<>]')" = 7 || { rm -f $@; echo "$<: XM3 and XM4 not found as expected"; exit 1; }
 
 clean:
 	rm -rf build
