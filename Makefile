@@ -172,10 +172,13 @@ transistor-beat: all build/bench/clock_beat.txt
 	    > build/beat.txt 2>&1 || status=$$?; cat build/beat.txt; exit $$status
 
 # The detector's level dependence at every corner at reltol 1e-5, for the comparison with the
-# model's level_change_pct (benches/level.toml). On three cores it takes about LEVEL_WALL of wall.
+# model's level_change_pct, and at tt and ss again with chgtol 1e-13 (benches/level.toml).
+# On three cores it takes about LEVEL_WALL of wall.
 level-dependence: all
 	@status=0; signoff sim benches/level.toml linearity_converged --corner tt,ss,ff --out build/level \
-	    > build/level.txt 2>&1 || status=$$?; cat build/level.txt; exit $$status
+	    > build/level.txt 2>&1 || status=$$?; \
+	signoff sim benches/level.toml linearity_converged_chgtol --corner tt,ss --out build/level-chgtol \
+	    >> build/level.txt 2>&1 || status=$$?; cat build/level.txt; exit $$status
 
 # Settled I and Q of a 100 kHz input at five input phases on the transistors at tt: full scale
 # at reltol 1e-4 and at the deck's own 1e-3, half scale at 1e-4, and the model's own sweep

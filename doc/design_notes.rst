@@ -761,7 +761,9 @@ Compression is the one figure that must run tighter. Nearly all of the 0.063% th
 linearity bench reads at tt is solver error, and at reltol 1e-4 it reads 0.0026%, which
 agrees with the +0.0027% that 81-clock records read at 1e-4 (e861400). The bench's three
 runs cost 2.1 times as much at 1e-4 (table below). It took 15 min in the CI run of d25f622,
-so at 1e-4 it would add about 16 min. Every other share is below a twentieth of its margin.
+so at 1e-4 it would have added about 16 min. Since 6963797 it runs at reltol 1e-4 with
+chgtol 1e-13 (Linearity at reltol 1e-4 and the tones step limit), and its own share at reltol
+1e-5 is in Level dependence at every corner. Every other share is below a twentieth of its margin.
 The rejection figures, read from responses of about a millivolt, move by 0.11 dB at most.
 
 The start-up bench does not run at reltol 1e-4 as it stands. With both supplies together the
@@ -830,6 +832,195 @@ larger capacitors are the closer case. The charge_ratio row holds with either, a
 solver share at 1 nF is −5 ppm. With 1 nF the row reads −432 ppm at tt, −322 ppm at ss and
 −510 ppm at ff (the mixer runs of the model bench at 9fbd7f1), against +396, +512 and +320
 ppm at 100 pF.
+
+Linearity at reltol 1e-4 and the tones step limit
+--------------------------------------------------
+
+At the decks' reltol 1e-3 nearly all of the 0.063% of compression that the linearity bench
+read at tt was solver error (Solver share of small differences). The bench now runs at
+reltol 1e-4 with chgtol 1e-13, on the same 27-clock record and three-period window as the
+other whole-detector benches, and costs about 6% more than before. The tones bench runs
+with a 20 ns step limit, which takes a tenth off its iterations. Reltol 1e-4 alone would have
+doubled the linearity bench, about 16 min of CPU in CI, and it does not run at ff.
+
+Every figure here is from the schematics with mixer_core extracted, at commit dc42b36 or
+with the changes described. CPU is user plus sys of one ngspice run on one core of a machine
+that other work kept busy. It scatters by about 15% between identical runs, so the
+iteration count (ngspice's ``rusage``) is the better figure to compare where it is given.
+The per-run figures come from the decks that ``scripts/simulate.tcl`` wrote under
+``signoff sim``, rerun with ``rusage`` and the change named, and every run passed the
+switch-sequence check of ``scripts/simulate.tcl``.
+
+Linearity at ff
+~~~~~~~~~~~~~~~
+
+With reltol 1e-4 the fs run at ff stops at the first edge out of reset (2.0705 us, that is
+E0 + 0.2 ns) with "timestep too small" at node ph0, although xtrtol is 7 (Timestep too small
+at the first edge out of reset). tt and ss go through. We ran the ff deck to 4 us with one
+change at a time:
+
+================================== ===============
+Change (reltol 1e-4, xtrtol 7)     Result at ff
+================================== ===============
+none                               stops at E0
+rshunt 1e12                        stops at E0
+abstol 1e-11                       stops at E0
+vntol 1e-5                         stops at E0
+xtrtol 10                          stops at E0
+minbreak 1e-15                     stops at E0
+5 ns step limit                    stops at E0
+reltol 1.5e-4                      stops at E0
+reltol 2e-4                        passes
+chgtol 1e-13                       passes
+================================== ===============
+
+We also tried to run reset at 1e-3 and switch to 1e-4 one sample clock after E0, with
+``stop when``, ``option reltol=1e-4`` and ``resume``. The run went through but cost no more
+than one at 1e-3. ngspice's ``option`` sets the circuit's default task, and a resumed
+transient keeps the task it started with, so the tolerance never changed.
+
+We kept chgtol 1e-13. It also brings the cost of the tighter reltol down from twice a run at
+1e-3 to about 1.3 times, and at tt and ss it moves compression by less than 0.01% against
+chgtol 1e-14 (below). ``benches/detector.inc`` now writes chgtol out at its default, so
+that ``scripts/simulate.tcl`` can set it from the command line, and ``linearity_tight`` in
+``benches/convergence.toml`` takes it back to 1e-14.
+
+Record length
+~~~~~~~~~~~~~
+
+At reltol 1e-4 the short window agrees with the long one. Three periods from t0 + 2 clocks
+(27 clocks) read compression within 0.004% of four periods from t0 (33 clocks) at every
+corner, where at 1e-3 they differed by 0.010% at tt and 0.016% at ss. The offset moves by up
+to 0.025 mV, which is 0.0023% of the 1.06 V full-scale response. The offset is the mean of
+the run with no input over the last period of the window, so the short window reads it
+earlier in the output's decay from reset. No row reads it. A 27-clock run repeats the first
+27 clocks of a 33-clock run point for point, so both windows of one setting read the same
+circuit.
+
+====== ======= ========= ======== ============ ========= ============ ==========
+Corner reltol  chgtol    Record   Compression  Offset    CPU of three Iterations
+                         (clocks) (%)          (mV)      runs (s)     at tt
+====== ======= ========= ======== ============ ========= ============ ==========
+tt     1e-3    1e-14     33 (CI)  0.0635       0.0534    335          129,553
+tt     1e-4    1e-14     33       0.0026       0.0504    716
+tt     1e-4    1e-14     27       0.0017       0.0707
+tt     1e-4    1e-13     33       0.0088       0.0559    424          166,843
+tt     1e-4    1e-13     27 (new) 0.0048       0.0758    393          137,081
+ss     1e-3    1e-14     33 (CI)  0.0658       0.0079    357
+ss     1e-4    1e-14     33       0.0186       0.0089    685
+ss     1e-4    1e-14     27       0.0152       0.0210
+ss     1e-4    1e-13     33       0.0271       0.0034    459
+ss     1e-4    1e-13     27 (new) 0.0236       0.0279    406
+ff     1e-3    1e-14     33 (CI)  0.0180       0.1171    340
+ff     1e-4    1e-14     33       stops at E0
+ff     1e-4    1e-13     33       0.0085       0.1348    451
+ff     1e-4    1e-13     27 (new) 0.0064       0.1478    376
+====== ======= ========= ======== ============ ========= ============ ==========
+
+The 27-clock figures at chgtol 1e-14 are the 33-clock records read with the short window.
+The CI rows ran under ``signoff sim`` with the bench of dc42b36, and they read the figures
+of the CI run of that commit. Their CPU includes the runner's sequence check, a second or two
+per run. The new bench, run as committed with ``signoff sim
+signoff/cacsync.toml linearity`` at each corner, read the same digits as the table with no
+time-reversal line, in 366, 422 and 355 s of CPU at tt, ss and ff, signoff's own work
+included.
+
+Compression at ss is now the worst case, 0.024% against 0.2%. The share of chgtol there
+(+0.008%, 27 clocks) is a quarter of a fifth of the row's margin (0.035%).
+
+Tones step limit
+~~~~~~~~~~~~~~~~
+
+A tick in which no line switches takes about eight points at the 10 ns step limit, about a
+quarter of the points of a run. ``benches/detect.sp`` now takes the limit as ``step_limit``
+(default 10 ns), given to ``tran`` apart from its 10 ns step, and the tones bench gives
+20 ns. Iterations are those of one run at tt.
+
+================================ ======== ======== ======== ======== ==================
+Step limit                       ref      zero     h3       h5       Rejection at tt
+                                                                     (300 / 500 kHz)
+================================ ======== ======== ======== ======== ==================
+10 ns (CI)                       37,259   34,442   37,904   38,283   59.56 / 58.23 dB
+20 ns                            33,535   31,300   33,834   34,008   59.54 / 58.14 dB
+none from E0 + 1 clock           31,100   29,855   29,195   29,258   60.43 / 61.57 dB
+================================ ======== ======== ======== ======== ==================
+
+Two other forms were not adopted:
+
+- No limit after reset, as in the clocked part of the start-up bench. The deck held 10 ns to
+  E0 + 1 clock, set ``nostepsizelimit`` and resumed. At ss the h3 and h5 runs stopped at
+  35.2 us with "timestep too small" at node iref, the other runs printed up to 140
+  time-reversal lines, and the 500 kHz rejection at tt moved by 3.3 dB.
+- A 20 ns tran step. ngspice takes its first step from the tran step, and under mismatch two
+  of the twenty runs (sample 1 h3, sample 3 zero) stopped at the first point with "timestep
+  too small" at node iref. Passing 20 ns as the step limit and keeping the 10 ns tran step
+  ran both of them through.
+
+The committed bench ran under ``signoff sim signoff/cacsync.toml tones`` at tt (with its
+five mismatch samples), ss and ff, and every run went through with no time-reversal line.
+Before is the CI run of dc42b36, whose runs our own 10 ns runs at tt and ss repeated digit
+for digit.
+
+================ ================= ================= =============
+Corner           300 kHz (dB)      500 kHz (dB)      Largest move
+                 before / after    before / after
+================ ================= ================= =============
+tt               59.56 / 59.53     58.23 / 58.14     −0.09 dB
+ss               59.61 / 59.73     60.99 / 61.19     +0.20 dB
+ff               59.55 / 59.79     58.31 / 58.06     −0.25 dB
+tt, sample 1     57.74 / 57.69     57.64 / 57.92     +0.28 dB
+tt, sample 2     59.43 / 59.38     57.91 / 58.14     +0.24 dB
+tt, sample 3     63.32 / 63.26     60.01 / 60.16     +0.15 dB
+tt, sample 4     59.51 / 59.50     58.40 / 58.87     +0.47 dB
+tt, sample 5     60.37 / 60.40     59.19 / 59.40     +0.21 dB
+================ ================= ================= =============
+
+The largest move, 0.47 dB, is an eighth of a fifth of the row's margin (3.5 dB). The 32 runs
+took 2,682 s of CPU, 84 s a run with signoff's own work, where our 10 ns runs at tt took
+94 s a run beside them. The detect bench, which keeps 10 ns through the same deck, read
+its CI digits (0.323438% and 0.879953 ns at tt).
+
+Start-up record
+~~~~~~~~~~~~~~~
+
+The start-up rows read the output common mode over the LO period that ends 64 clocks after
+the last ramp, the peak INP-to-INN current from zero to the reset release, and the first
+sampling edge after it. The row names the 64 clocks, and the 10 us ramps and the 20 us delay
+of the late supply are the plan's, so the 110 us record is the shortest that serves them. In
+a run the 20 us at zero take 33 points and each ramp, held to 5 ns from its start to one
+clock after its end, about 2,300. The 63 clocks after reset take the rest, and their
+switching ticks set the points.
+
+Two changes would save time but change a circuit, so we leave them as ideas:
+
+- The start-up deck drives the switch lines through 21 kit buffers on the ramping DVDD, 84 lv
+  devices beside the detector's 431. In one run at tt with both supplies together, sources
+  that give the bridge level times DVDD in their place took 79,156 iterations and 233 s
+  against 86,240 and 321 s (run side by side), because the lv devices cost more per
+  iteration. That would be about 10 min of the whole CI. The figures moved (common mode
+  0.68 against 1.29 mV, peak INP-to-INN current 0.026 against 0.059 uA), and the buffers
+  are what shows the level shifters a real output stage at low DVDD.
+- The clock drivers hold about 260 of the detector's 431 PSP devices, and device evaluation
+  is about 85% of a run's time (ngspice's load time against its analysis time). Every tenth
+  of the drivers' devices removed would save about 5% of every whole-detector run, about
+  5 min of the whole CI.
+
+Whole CI
+~~~~~~~~
+
+========= ==== ============================= ============================= ==============
+Bench     Runs Before                        After                         Change in CI
+========= ==== ============================= ============================= ==============
+linearity 9    reltol 1e-3, 33 clocks,       reltol 1e-4, chgtol 1e-13,    +6% of 15 to
+               1,032 s                       27 clocks, 1,174 s            18 min, +1 min
+tones     32   10 ns limit, 147,888          20 ns limit, 132,677          −10% of 47 to
+               iterations at tt              iterations at tt              54 min, −5 min
+========= ==== ============================= ============================= ==============
+
+The CPU sums are over the three corners. The bench times of 15 to 18 min and 47 to 54 min are
+those of recent CI runs. The whole CI should take about 4 min less than before, against the
+machine's own scatter of 123 to 150 min for identical work, with compression read at
+reltol 1e-4.
 
 Beat on the transistors
 -----------------------
