@@ -183,8 +183,8 @@ detect bench. U2's repair belongs to the drawing of the channel.
        cubic in the step), and takes
        the banks' packets into the integrator from the same runs.
      - agree_pct at every corner in CI: 0.025%, 0.040% and 0.015% at tt, ss and ff
-       (model bench at 2ed1198, model and schematic), against 0.221%, 0.250% and 0.214%
-       before. The spike's coefficients and size are in the design notes (The dump's
+       (model bench at 2ed1198, model and schematic; ss again at 8971852 with the same
+       digits), against 0.221%, 0.250% and 0.214% before. The spike's coefficients and size are in the design notes (The dump's
        spike), and ``tests/model.test`` checks the fit on records of known areas.
    * - U2
      - The extracted array couples T1 into SUMN with 0.636 fF against 0.068 fF into SUMP,
@@ -214,4 +214,12 @@ detect bench. U2's repair belongs to the drawing of the channel.
        margin.
      - ``make convergence`` at tt: only compression passes that bound (share −0.061%
        against 0.027%), so the linearity bench runs at reltol 1e-4 with chgtol 1e-13 in
-       CI. ``make transistor-beat`` sets the beat on the transistors beside the model's.
+       CI, where it reads −0.0048%, +0.0236% and −0.0064% at tt, ss and ff (signed, at
+       8971852). ``make level-dependence`` reads the same at reltol 1e-5: within ±0.005% of
+       zero at tt, +0.020% at ss, and at ff a figure that moves by 0.017 points with chgtol.
+       The model's level dependence (−0.0024%, +0.0004%, −0.0025%) matches within 0.01
+       points at tt and misses at ss by 0.02 points; that stays open in signoff/pending as
+       model_level_dependence (design notes, Level dependence at every corner). ``make
+       transistor-beat`` and ``make theta-sweep`` set the beat on the transistors beside the
+       model's: −86.1 dBc against −104.0 dBc at tt, the gap being a gain that falls with the
+       square of the other channel's output (design notes, Phase sweep).
