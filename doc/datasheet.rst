@@ -100,6 +100,19 @@ and folded kT/C, because ngspice has no periodic noise analysis and its devices 
 a transient. The model figures come from the real-number model with its parameters taken from
 block runs at the same corner.
 
+The model carries, from those block runs: the banks' packets into the integrator, Cf and Cd,
+the OTA's gain against its output swing, its settling constant and slew, the sampling
+aperture of each bank, the noise, and the area of the spike that every dump puts on the
+output while the OTA settles (linear and cubic in the dump's step, about 0.19% of gain over
+an LO period). It leaves out three things (design notes, The dump's spike, Level dependence
+at every corner and Beat on the transistors). The first is the input-free steps of the switch
+edges, which cancel over an LO period. The second is a gain that falls with the square of the
+other channel's output: it sets the transistors' beat third harmonic, −86 dBc at tt from
+880-clock runs at reltol 1e-4 against the model's −104 dBc, both well inside the row's
+−60 dBc. The third is an expansion of about 0.02% at ss. The model's beat_h3 and dynamic
+range rows below are therefore the model's, and the transistor beat stands beside them only
+at tt.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 12 12 12 24
@@ -258,7 +271,7 @@ block runs at the same corner.
 Main curves
 -----------
 
-The curves come from ``make datasheet-plots`` at 0a4cf27, which runs the model, tones and
+The curves come from ``make datasheet-plots`` at 8971852, which runs the model, tones and
 linearity benches at tt and draws them with ``scripts/datasheet_plots.tcl``.
 
 Detected amplitude against input frequency, relative to that at 100 kHz, from the model at
@@ -270,9 +283,12 @@ fundamental at full gain, so the front end's anti-alias filter must remove them.
 .. image:: plots/amplitude_vs_frequency.png
    :alt: detected amplitude from 50 kHz to 1 MHz
 
-Gain against that at 0.1 V, with θ = 0. The model's curve comes from its OTA gain curve, and
-the transistor point is the linearity bench's 2 Vpp against 0.2 Vpp. The transistors' small
-expansion at full scale is not in the model (design notes, Real-number model).
+Gain against that at 0.1 V, with θ = 0. The model's curve comes from model runs at each
+amplitude, so it holds the OTA's gain against its swing and the dump spike's cubic term. The
+transistor point is the linearity bench's 2 Vpp against 0.2 Vpp at reltol 1e-4. At tt the
+transistors' figure moves between −0.005% and +0.005% with the solver's tolerance and the
+model's −0.002% lies inside that spread. At ss the transistors expand by about 0.02% at every
+tolerance and the model does not (design notes, Level dependence at every corner).
 
 .. image:: plots/compression.png
    :alt: gain against input amplitude

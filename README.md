@@ -82,9 +82,12 @@ of the integrator's one decay (design notes, Cost of verification). The model ta
 parameters from block runs at each corner, including the spike that every dump puts on the
 output while the OTA settles (about 0.19% of gain over a period) and the banks' packets into
 the integrator, and agrees with the transistors within 0.015 to 0.040% (model bench at
-2ed1198). It leaves out the switch edges' input-free steps and the level-dependent term that
-gives the transistors' beat its third harmonic (design notes, The dump's spike, and Beat on
-the transistors).
+2ed1198). It leaves out the switch edges' input-free steps, a gain that falls with the square
+of the other channel's output, which gives the transistors' beat its third harmonic (−86 dBc
+at tt on the transistors against −104 dBc from the model, `make transistor-beat` and `make
+theta-sweep`), and an expansion of about 0.02% that the transistors show at ss (design notes,
+The dump's spike, Beat on the transistors, and Level dependence at every corner; pending
+model_level_dependence).
 
 All 60 whole-detector runs of the CI run of d25f622 (three of them in the model fault) passed their
 switch-sequence check. One, startup at ss with VDD late, printed five time-reversal lines,
