@@ -173,7 +173,7 @@ transistor-beat: all build/bench/clock_beat.txt
 
 # The detector's level dependence at every corner at reltol 1e-5, for the comparison with the
 # model's level_change_pct, and at tt and ss again with chgtol 1e-13 (benches/level.toml).
-# On three cores it takes about LEVEL_WALL of wall.
+# About 45 min of CPU; each run at reltol 1e-5 takes about 1.5 to 2 times one of CI.
 level-dependence: all
 	@status=0; signoff sim benches/level.toml linearity_converged --corner tt,ss,ff --out build/level \
 	    > build/level.txt 2>&1 || status=$$?; \

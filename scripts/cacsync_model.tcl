@@ -325,6 +325,16 @@ proc cacsync::model_table {directory} {
     return [join $lines \n]\n
 }
 
+# The model's testbench built into DIRECTORY/cacsync_model_tb.vvp; returns the image's path.
+proc cacsync::model_image {directory} {
+    set image [file join $directory cacsync_model_tb.vvp]
+    run_logged [file join $directory build.log] [list iverilog -g2012 -o $image \
+        -s cacsync_model_tb {*}[lmap source {tb/cacsync_model_tb.sv model/cacsync_model.sv
+                                                rtl/cacsync_seq.sv} {
+            file join $cacsync::root $source}]]
+    return $image
+}
+
 # One run of the model's testbench in DIRECTORY/RUN.dat.
 proc cacsync::model_run {directory image run clocks amplitude frequency theta noise} {
     set path [file join $directory $run.dat]

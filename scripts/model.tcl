@@ -19,11 +19,7 @@ cacsync::main model.tcl {
     puts -nonewline $channel [cacsync::model_table $directory]
     close $channel
 
-    set image [file join $model cacsync_model_tb.vvp]
-    cacsync::run_logged [file join $model build.log] [list iverilog -g2012 -o $image \
-        -s cacsync_model_tb {*}[lmap source {tb/cacsync_model_tb.sv model/cacsync_model.sv
-                                                rtl/cacsync_seq.sv} {
-            file join $cacsync::root $source}]]
+    set image [cacsync::model_image $model]
 
     # full scale against the transistors, on the same record and reading
     set path [cacsync::model_run $model $image agree $clocks 1.0 100e3 30 0]

@@ -35,11 +35,7 @@ cacsync::main model_theta.tcl {
         close $channel
     }
 
-    set image [file join $model cacsync_model_tb.vvp]
-    cacsync::run_logged [file join $model build.log] [list iverilog -g2012 -o $image \
-        -s cacsync_model_tb {*}[lmap source {tb/cacsync_model_tb.sv model/cacsync_model.sv
-                                                rtl/cacsync_seq.sv} {
-            file join $cacsync::root $source}]]
+    set image [cacsync::model_image $model]
 
     set points {}
     foreach theta $thetas {

@@ -132,7 +132,7 @@ the pending list.
 | `make transistor-beat` | the 1 kHz beat of a 101 kHz input at full and half scale on the transistors at tt, 880 clocks at reltol 1e-4, and full scale again at the deck's own 1e-3 (`benches/beat.toml`), outside CI (about 1 h 40 min on three cores, 4 h of CPU) |
 | `make theta-sweep` | the settled I and Q of a 100 kHz input at five input phases on the transistors at tt (full scale at reltol 1e-4 and 1e-3, half scale at 1e-4) and in the model, with the gain and phase fitted against the phase and the beat harmonics that they predict (`benches/theta.toml`), outside CI (about 45 min of CPU) |
 | `make theta-ideal-cd` | the full-scale sweep of `make theta-sweep` at reltol 1e-4 with the integrator's Cd output-side switches (XM3, XM4) replaced by ideal switches (`benches/theta_ideal_cd.toml`), outside CI (about 17 min of CPU) |
-| `make level-dependence` | the linearity bench's three runs at reltol 1e-5 at tt, ss and ff, and at tt and ss again with chgtol 1e-13, for the comparison with the model's level dependence (`benches/level.toml`), outside CI (about LEVEL_CPU of CPU) |
+| `make level-dependence` | the linearity bench's three runs at reltol 1e-5 at tt, ss and ff, and at tt and ss again with chgtol 1e-13, for the comparison with the model's level dependence (`benches/level.toml`), outside CI (about 45 min of CPU) |
 
 `.ci/run` installs what CI needs on a fresh machine and calls `make test`.
 
