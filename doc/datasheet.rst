@@ -79,11 +79,14 @@ Reading the output
 
 Each output is a staircase that steps once per sample clock around its mean, because every
 slot adds a weighted sample and damps the integrator. At full scale and 30 degrees the steps
-reach ±0.115 V around the mean on either channel (model at tt, from ``make datasheet-plots``
-at 0a4cf27). The output must therefore be read as its average over whole LO periods (10 us),
-or through a filter whose response has nulls at 100 kHz and its multiples. In the transistor
-circuit each dump also shows a spike of about 100 ns while the OTA settles, which the average
-over a period takes in with the rest.
+reach ±0.117 V around the mean on either channel, read at tick 7.5 of each slot, past the
+spikes (model at tt, from ``make datasheet-plots`` at 8971852). The output must therefore be
+read as its average over whole LO periods (10 us), or through a filter whose response has
+nulls at 100 kHz and its multiples. Each dump also puts a spike on the output while the OTA
+settles: the output first moves against the step, by about half of it, and recovers within
+about 100 ns. The average over a period takes it in with the rest (about 0.19% of gain), and
+the model draws it as a pulse of the same area one settling constant wide, which is the thin
+line at each step of the plot.
 
 .. image:: plots/output_ripple.png
    :alt: settled I and Q staircases over two LO periods with their means
