@@ -1205,8 +1205,11 @@ zero, sees only a, which is why the level dependence there is small.
 
 ``make theta-ideal-cd`` (``benches/theta_ideal_cd.toml``) runs the full-scale sweep at 1e-4
 with the integrator's Cd output-side switches (XM3 and XM4, both channels) replaced by ideal
-2 kΩ switches. It read a cos 4θ term of IDEAL_CD_COS4 (IDEAL_CD_RUN), so those switches carry
-most of it. The DCI and DCIB lines drive the Cd switches of both channels, and the gate
+2 kΩ switches. It read gain errors of −0.3036, −0.3011, −0.2995, −0.3053 and −0.3068% at the
+five phases and a cos 4θ term of −29.0 ppm, which predicts H3 at −91.0 dBc (``signoff sim``
+at 8971852, schematics with mixer_core extracted). The switches therefore make a term of about
++106 ppm of their own, and something else one of about −29 ppm, of the other sign, which
+still leaves the beat 12 dB above the model's. The DCI and DCIB lines drive the Cd switches of both channels, and the gate
 charge of a switch depends on the voltage at its channel, so one channel's output could load
 and shift the edge that sets the other's damping. That is a reading of these runs, not a
 measured path; no run has held the two channels' DCI lines apart. The model has one channel
