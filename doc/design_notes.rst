@@ -1248,7 +1248,7 @@ Window ends                            inside every record that the script reads
                                        each run's own nslots
 Model bench's record length            the nslots of its detect run
 Makefile, detect event file            RST_N in tick nrst, enough cycles for the longest
-                                       record (33 clocks)
+                                       record (27 clocks)
 Startup deck and its event file        same fclk, tick0 and slot, RST_N one sample clock
                                        after the last ramp and in the Makefile's tick,
                                        enough cycles
@@ -1262,8 +1262,14 @@ Scripts                                lo_period, the model script's sample cloc
 
 The test fails when a file or a copy is missing, and it edits copies of the files in a
 temporary folder to show that each kind of disagreement is caught. A deck with nrst moved to
-27, for example, gives eleven disagreements, one for each window, the Makefile and the model
-testbench. The datasheet script now takes its sample-clock period from ``lo_period``.
+27, for example, gives 36 disagreements, one for each window, the Makefile and the model
+testbench. The datasheet script now takes its sample-clock period from ``lo_period``. The
+configurations outside CI that run the detect deck (``benches/convergence.toml``,
+``benches/level.toml``, ``benches/theta.toml`` and ``benches/theta_ideal_cd.toml``) are
+checked too, 120 comparisons in all at 8971852 and after. The phase sweep's own fit
+(``scripts/theta.tcl`` and ``scripts/model_theta.tcl``, whose windows are typed in the
+Makefile and ``benches/theta.toml``) and the 880-clock beat runs, which have their own event
+file, are not.
 
 The dump's spike
 ----------------
