@@ -1266,7 +1266,7 @@ temporary folder to show that each kind of disagreement is caught. A deck with n
 testbench. The datasheet script now takes its sample-clock period from ``lo_period``. The
 configurations outside CI that run the detect deck (``benches/convergence.toml``,
 ``benches/level.toml``, ``benches/theta.toml`` and ``benches/theta_ideal_cd.toml``) are
-checked too, 120 comparisons in all at 8971852 and after. The phase sweep's own fit
+checked too, 120 comparisons in all. The phase sweep's own fit
 (``scripts/theta.tcl`` and ``scripts/model_theta.tcl``, whose windows are typed in the
 Makefile and ``benches/theta.toml``) and the 880-clock beat runs, which have their own event
 file, are not.
