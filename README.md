@@ -128,7 +128,7 @@ the pending list.
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`), outside CI |
 | `make mismatch` | detect and linearity at five mismatch samples at tt (`benches/characterisation.toml`), outside CI |
 | `make input-range` | detect at tt and ss with the source common mode 0.25 V above and below VCM, outside CI |
-| `make convergence` | every bench that reads a small difference once more at tt with reltol ten times tighter than CI's (`benches/convergence.toml`), outside CI (about 35 min of CPU). The startup bench stops there with a time step too small (design notes, Solver share of small differences) |
+| `make convergence` | every bench that reads a small difference once more at tt with reltol ten times tighter than CI's (`benches/convergence.toml`), outside CI (about 35 min of CPU). The startup bench stops there with a time step too small (design notes, Solver share of small differences). Linearity, which CI runs at reltol 1e-4 with chgtol 1e-13, runs there at 1e-4 with chgtol 1e-14; its runs at 1e-5 are `make level-dependence` |
 | `make transistor-beat` | the 1 kHz beat of a 101 kHz input at full and half scale on the transistors at tt, 880 clocks at reltol 1e-4, and full scale again at the deck's own 1e-3 (`benches/beat.toml`), outside CI (about 1 h 40 min on three cores, 4 h of CPU) |
 | `make theta-sweep` | the settled I and Q of a 100 kHz input at five input phases on the transistors at tt (full scale at reltol 1e-4 and 1e-3, half scale at 1e-4) and in the model, with the gain and phase fitted against the phase and the beat harmonics that they predict (`benches/theta.toml`), outside CI (about 45 min of CPU) |
 | `make theta-ideal-cd` | the full-scale sweep of `make theta-sweep` at reltol 1e-4 with the integrator's Cd output-side switches (XM3, XM4) replaced by ideal switches (`benches/theta_ideal_cd.toml`), outside CI (about 17 min of CPU) |
