@@ -980,6 +980,13 @@ took 2,682 s of CPU, 84 s a run with signoff's own work, where our 10 ns runs at
 94 s a run beside them. The detect bench, which keeps 10 ns through the same deck, read
 its CI digits (0.323438% and 0.879953 ns at tt).
 
+The solver's share at the new limit: ``tones_tight`` (reltol 1e-4, the same 20 ns limit) read
+59.59 and 58.01 dB at tt against 59.53 and 58.14 dB from the CI bench (``signoff sim`` of both
+at 8971852, schematics with mixer_core extracted), a share of +0.05 and −0.13 dB against a
+fifth of the margin of 3.9 and 3.6 dB. At reltol 1e-4 one of its four runs printed 28
+time-reversal lines from the sequencer's Icarus shim, which no CI run prints; its switch
+sequence held.
+
 Start-up record
 ~~~~~~~~~~~~~~~
 
