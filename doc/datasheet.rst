@@ -94,7 +94,7 @@ line at each step of the plot.
 Results
 -------
 
-Every figure below comes from the CI run of d25f622 (``signoff run`` on both configurations)
+Every figure below comes from the CI run of 9ff380e (``signoff run`` on both configurations)
 and is the worst over the corners tt (3.3 V, 27 C), ss (3.0 V, −20 C) and ff (3.6 V, 85 C),
 with DVDD at 1.2, 1.08 and 1.32 V, and over five mismatch samples where the row has them.
 "Schematic" means the xschem cells with estimated wire loads and mixer_core as its extracted
@@ -137,13 +137,13 @@ at tt.
      - schematic, mixer_core extracted
    * - 300 kHz rejection
      - ≥ 40 dB
-     - 59.6 dB
-     - ff
+     - 59.5 dB
+     - tt
      - schematic, mixer_core extracted
    * - 500 kHz rejection
      - ≥ 40 dB
-     - 58.2 dB
-     - tt
+     - 58.1 dB
+     - ff
      - schematic, mixer_core extracted
    * - 300 kHz rejection, five mismatch samples
      - ≥ 40 dB
@@ -152,12 +152,12 @@ at tt.
      - schematic, mixer_core extracted
    * - 500 kHz rejection, five mismatch samples
      - ≥ 40 dB
-     - 57.6 dB
+     - 57.9 dB
      - tt, sample 1
      - schematic, mixer_core extracted
    * - compression, 2 Vpp against 0.2 Vpp, θ = 0
      - ≤ 0.2%
-     - 0.066%
+     - 0.024%
      - ss
      - schematic, mixer_core extracted
    * - OTA settling to 0.05%
@@ -192,13 +192,13 @@ at tt.
      - schematic, mixer_core extracted
    * - third harmonic of the 1 kHz beat, full-scale 101 kHz input
      - ≤ −60 dBc
-     - −102.0 dBc
-     - ss
-     - model
+     - −103.7 dBc
+     - ff
+     - model (transistors at tt: −86.1 dBc, outside CI)
    * - beat's third harmonic, stretch (gates nothing)
      - ≤ −72 dBc
-     - −102.0 dBc
-     - ss
+     - −103.7 dBc
+     - ff
      - model
    * - dynamic range in a 1 kHz band, stretch (gates nothing)
      - ≥ 90 dB
@@ -207,7 +207,7 @@ at tt.
      - model
    * - model against transistors, full-scale amplitude
      - ≤ 0.3%
-     - 0.250%
+     - 0.040%
      - ss
      - model and schematic, mixer_core extracted
    * - sequencer testbench failures
@@ -242,8 +242,8 @@ at tt.
      - routed sequencer
    * - C2/C1 charge ratio against 12/17 (mixer_core configuration)
      - ±2000 ppm
-     - +512 ppm
-     - ss
+     - −510 ppm
+     - ff
      - extracted layout
    * - mixer_core DRC (kit's KLayout deck) and LVS
      - clean, match

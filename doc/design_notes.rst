@@ -1029,6 +1029,19 @@ those of recent CI runs. The whole CI should take about 4 min less than before, 
 machine's own scatter of 123 to 150 min for identical work, with compression read at
 reltol 1e-4.
 
+It did not show. The whole ``.ci/run`` on a clean clone at 9ff380e (8 cores, nothing else
+running) took 31 min 45 s of wall and 154.9 min of CPU, against 123.2 and 150.2 min for the
+two runs at dc42b36, and the aim of 130 min is not met. The sums of each run's wall time, taken
+from its files in that run, show where it went: tones 53.0 min in 32 runs, startup 43.9 min in
+9, linearity 19.7 min in 9, the model bench 11.1 min, its planted fault 10.0 min, detect
+6.1 min and the rest 3.4 min, 147.3 min in all. The tones bench is where it was in the runs of
+dc42b36 (47 to 54 min), so the 20 ns limit's tenth is inside the machine's scatter, and
+linearity costs about 2 min more. With every core loaded a run costs more CPU than alone (the
+two-core run of e861400 read 97 min against 146 min on 8 cores), and the same work scatters by
+a quarter between CI runs on this machine, so the budget holds no margin for it. The cuts still
+open are those named above that change a circuit of the bench, and one shared full-scale run,
+which signoff's naming of figures keeps out (signoff/pending, shared_full_scale_run).
+
 Level dependence at every corner
 --------------------------------
 

@@ -12,7 +12,7 @@ SystemVerilog sequencer makes every switch phase from a 12.8 MHz clock.
 ## Results
 
 Every figure comes from one whole CI run (`.ci/run`, which calls `signoff run` on both
-configurations) at commit d25f622, on 8 cores, and is the worst over the corners tt (3.3 V,
+configurations) at commit 9ff380e, on 8 cores, and is the worst over the corners tt (3.3 V,
 27 C), ss (3.0 V, −20 C) and ff (3.6 V, 85 C), and over the five mismatch samples where the
 row has them. Both configurations ended SIGNOFF PASS. The datasheet
 (`doc/datasheet.rst`) gives the same table with the conditions of use and the main curves.
@@ -21,28 +21,28 @@ row has them. Both configurations ended SIGNOFF PASS. The datasheet
 |---|---|---|---|---|
 | I/Q vector error, full scale, 30°, tt | ≤ 1% | 0.323% | tt | schematic, mixer_core extracted |
 | I/Q vector error, every corner | ≤ 2% | 0.412% | ss | schematic, mixer_core extracted |
-| 300 kHz rejection | ≥ 40 dB | 59.6 dB | ff | schematic, mixer_core extracted |
-| 500 kHz rejection | ≥ 40 dB | 58.2 dB | tt | schematic, mixer_core extracted |
+| 300 kHz rejection | ≥ 40 dB | 59.5 dB | tt | schematic, mixer_core extracted |
+| 500 kHz rejection | ≥ 40 dB | 58.1 dB | ff | schematic, mixer_core extracted |
 | 300 kHz rejection, five mismatch samples | ≥ 40 dB | 57.7 dB | tt, sample 1 | schematic, mixer_core extracted |
-| 500 kHz rejection, five mismatch samples | ≥ 40 dB | 57.6 dB | tt, sample 1 | schematic, mixer_core extracted |
-| compression, 2 Vpp against 0.2 Vpp, θ = 0 | ≤ 0.2% | 0.066% | ss | schematic, mixer_core extracted |
+| 500 kHz rejection, five mismatch samples | ≥ 40 dB | 57.9 dB | tt, sample 1 | schematic, mixer_core extracted |
+| compression, 2 Vpp against 0.2 Vpp, θ = 0 | ≤ 0.2% | 0.024% | ss | schematic, mixer_core extracted |
 | OTA settling to 0.05% | ≤ 500 ns | 119 ns | ff | schematic, mixer_core extracted |
 | differential loop phase margin | ≥ 60° | 79.9° | ss | schematic, mixer_core extracted |
 | common-mode loop phase margin | ≥ 60° | 94.8° | ff | schematic, mixer_core extracted |
 | input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C) | ≤ 40 µV rms | 20.5 µV | ff | schematic, mixer_core extracted |
 | supply current with IREF, 3.3 V, 27 C | ≤ 900 µA | 334 µA | tt | schematic, mixer_core extracted |
 | output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 1.29 mV | tt, DVDD late | schematic, mixer_core extracted |
-| third harmonic of the 1 kHz beat, full-scale 101 kHz input | ≤ −60 dBc | −102.0 dBc | ss | model |
-| beat's third harmonic, stretch (gates nothing) | ≤ −72 dBc | −102.0 dBc | ss | model |
+| third harmonic of the 1 kHz beat, full-scale 101 kHz input | ≤ −60 dBc | −103.7 dBc | ff | model (transistors at tt: −86.1 dBc, outside CI) |
+| beat's third harmonic, stretch (gates nothing) | ≤ −72 dBc | −103.7 dBc | ff | model |
 | dynamic range in a 1 kHz band, stretch (gates nothing) | ≥ 90 dB | 91.3 dB | ff | model |
-| model against transistors, full-scale amplitude | ≤ 0.3% | 0.250% | ss | model and schematic, mixer_core extracted |
+| model against transistors, full-scale amplitude | ≤ 0.3% | 0.040% | ss | model and schematic, mixer_core extracted |
 | sequencer testbench failures | 0 | 0 |  | RTL in Icarus, with the model |
 | sample clocks checked by the testbench | ≥ 256 | 1024 |  | RTL in Icarus |
 | outputs unknown after reset | 0 | 0 |  | RTL in Icarus, 64 resets |
 | route and antenna violations of the sequencer | 0 | 0 |  | stock OpenROAD flow |
 | worst setup slack (recovery included), slow and fast Liberty, 5% derate | ≥ 0 ns | 0.067 ns | slow | routed sequencer |
 | worst hold slack (removal included), slow and fast Liberty, 5% derate | ≥ 0 ns | 0.142 ns | fast | routed sequencer |
-| C2/C1 charge ratio against 12/17 (mixer_core configuration) | ±2000 ppm | +512 ppm | ss | extracted layout |
+| C2/C1 charge ratio against 12/17 (mixer_core configuration) | ±2000 ppm | −510 ppm | ff | extracted layout |
 | mixer_core DRC (kit's KLayout deck) and LVS | clean, match | clean, match |  | extracted layout |
 | peak INP-to-INN current during start-up (own row) | ≤ 5 µA | 0.37 µA | ff, DVDD late | schematic, mixer_core extracted |
 | CLK edge to top-plate opening (own row) | ≤ 5 ns | 1.08 ns | ss | schematic, mixer_core extracted |
@@ -89,7 +89,7 @@ theta-sweep`), and an expansion of about 0.02% that the transistors show at ss (
 The dump's spike, Beat on the transistors, and Level dependence at every corner; pending
 model_level_dependence).
 
-All 60 whole-detector runs of the CI run of d25f622 (three of them in the model fault) passed their
+All 60 whole-detector runs of the CI run of 9ff380e (three of them in the model fault) passed their
 switch-sequence check. One, startup at ss with VDD late, printed five time-reversal lines,
 which the runner accepts only because its sequence held. The five planted faults were caught:
 the OTA tail (ota_settling), the VCM divider (beat_h3, through the model), the sequencer's Q
@@ -98,10 +98,13 @@ drawn unflipped (charge_ratio). Outside CI, the crossings of the ranges, five mi
 samples of the vector error and compression, and a source common mode 0.25 V off VCM are in
 the design notes, with the runs that made them.
 
-That CI run took 25 min of wall time and 125.8 min of CPU (124 min 50 s user and 57 s sys) on
-8 cores, against the plan's 150 min. The tones bench's 32 runs and the startup bench's nine
-are most of it. The one entry left in `signoff/pending` is the plan's budget for a single
-81-clock transient, which no bench runs any more.
+That CI run took 31 min 45 s of wall time and 154.9 min of CPU (153 min 43 s user and 1 min
+11 s sys) on 8 cores, over the 150 min budget; identical work has read 123 to 150 min on this
+machine (design notes, Linearity at reltol 1e-4 and the tones step limit, Whole CI). The tones
+bench's 32 runs and the startup bench's nine are most of it. `signoff/pending` holds the plan's
+budget for a single 81-clock transient, which no bench runs any more, the two blocks not drawn
+yet, one item that signoff's naming of figures keeps open (a shared full-scale run), and the
+model's level dependence at ss and ff.
 
 ## Building and testing
 
