@@ -18,7 +18,8 @@ BENCH_INPUTS := build/bench/clock_detect.txt build/bench/clock_startup.txt
 CONFIGS := signoff/cacsync.toml signoff/mixer_core.toml
 
 .PHONY: all netlists rtl bench-inputs layout extract layout-png flow flow-png detect datasheet-plots test tcltest seq-check seq-bench signoff clean
-.PHONY: crossings mismatch input-range convergence transistor-beat level-dependence theta-sweep theta-ideal-cd
+.PHONY: crossings mismatch input-range convergence transistor-beat level-dependence theta-sweep theta-ideal-cd \
+    level-ideal-cd
 
 all: netlists rtl bench-inputs layout extract
 
@@ -207,6 +208,13 @@ theta-ideal-cd: all $(IDEAL_CD_NETLISTS)
 	    cat build/theta-ideal-cd.txt; test $$status = 0
 	@tclsh scripts/theta.tcl 5.6640625e-6 3 1.0 $(foreach p,$(THETA_PHASES),$(lastword $(subst :, ,$(p))) \
 	    build/theta-ideal-cd/spec/ideal_cd_$(firstword $(subst :, ,$(p)))/tt/detect/detect.dat)
+
+# The linearity bench's three runs at CI's tolerance at every corner with the same ideal
+# switches (benches/level_ideal_cd.toml). About 20 min of CPU, 7 min on three cores.
+level-ideal-cd: all $(IDEAL_CD_NETLISTS)
+	@status=0; signoff sim benches/level_ideal_cd.toml linearity_ideal_cd --corner tt,ss,ff \
+	    --out build/level-ideal-cd > build/level-ideal-cd.txt 2>&1 || status=$$?; \
+	    cat build/level-ideal-cd.txt; test $$status = 0
 
 build/ideal_cd/%.spice: build/xschem/%.spice
 	@mkdir -p build/ideal_cd

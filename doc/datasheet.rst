@@ -112,7 +112,8 @@ at every corner and Beat on the transistors). The first is the input-free steps 
 edges, which cancel over an LO period. The second is a gain that falls with the square of the
 other channel's output: it sets the transistors' beat third harmonic, −86 dBc at tt from
 880-clock runs at reltol 1e-4 against the model's −104 dBc, both well inside the row's
-−60 dBc. The third is an expansion of about 0.02% at ss. The model's beat_h3 and dynamic
+−60 dBc. The third is an expansion of about 0.02% at ss, which is the integrator's Cd
+output-side switches' (runs with those switches ideal, ``make level-ideal-cd``). The model's beat_h3 and dynamic
 range rows below are therefore the model's, and the transistor beat stands beside them only
 at tt.
 
@@ -291,7 +292,9 @@ amplitude, so it holds the OTA's gain against its swing and the dump spike's cub
 transistor point is the linearity bench's 2 Vpp against 0.2 Vpp at reltol 1e-4. At tt the
 transistors' figure moves between −0.005% and +0.005% with the solver's tolerance and the
 model's −0.002% lies inside that spread. At ss the transistors expand by about 0.02% at every
-tolerance and the model does not (design notes, Level dependence at every corner).
+tolerance and the model does not; with the integrator's Cd output-side switches ideal they
+compress by 0.03% there, so the expansion is those switches' (design notes, Level dependence
+at every corner).
 
 .. image:: plots/compression.png
    :alt: gain against input amplitude

@@ -1120,8 +1120,35 @@ level dependence at tt and ff and from the transistors' −88 dBc at tt (Beat on
 transistors). k changes sign from corner to corner, and the no-bank dumps' r rests on 14 ppm
 between two readings of about 0.4 and 0.2 V (6 uV), which is the size of the block runs'
 solver error at reltol 1e-4. Two levels of one deck do not separate such terms from the
-solver, so the model does not carry them. What the circuit does at ss stays unexplained, and
-signoff/pending carries it as model_level_dependence.
+solver, so the model does not carry them.
+
+The phase sweep (below) found the integrator's Cd output-side switches (XM3 and XM4) behind
+most of the cross-channel term, so the linearity bench was run with them ideal too: ``make
+level-ideal-cd`` (``benches/level_ideal_cd.toml``) runs its three runs at CI's tolerance
+(reltol 1e-4, chgtol 1e-13) at every corner with each CMOS pair replaced by one 2 kΩ switch,
+as ``make theta-ideal-cd`` does. All figures are ``signoff sim`` at 4a8bee8 with the
+configuration as committed, schematics with mixer_core extracted, no time-reversal line.
+
+==================================== ============ ============ ============
+Run (level change, signed)           tt           ss           ff
+==================================== ============ ============ ============
+linearity (CI), Cd switches drawn    −0.0048%     +0.0236%     −0.0064%
+linearity_ideal_cd, Cd switches      −0.0188%     −0.0324%     −0.0140%
+ideal
+Difference: the switches' own term   +0.0140      +0.0560      +0.0076
+model                                −0.0024%     +0.0004%     −0.0025%
+==================================== ============ ============ ============
+
+With ideal switches every corner compresses, and ss most. The drawn switches add an expansion
+of their own that is largest at ss, +0.056 points, where VDD is 3.0 V and the switches have the
+least overdrive at an output of VCM ± 0.5 V. The expansion at ss is therefore the Cd switches'
+term, and it outweighs a compression of 0.03% from the rest of the circuit. The model carries
+neither: it has Cd switched ideally and no level-dependent term beside the OTA's gain curve, so
+its small figure at every corner is two missing terms of opposite sign that nearly cancel at
+tt and ff. To carry them the model needs the Cd switches' charge against the output level from
+a block run at the corner, read finely enough to stand above the block run's solver error (the
+no-bank dumps of the spike deck were not, above). That block run is not built, and
+signoff/pending carries the miss as model_level_dependence.
 
 Beat on the transistors
 -----------------------
@@ -1282,11 +1309,11 @@ Scripts                                lo_period, the model script's sample cloc
 
 The test fails when a file or a copy is missing, and it edits copies of the files in a
 temporary folder to show that each kind of disagreement is caught. A deck with nrst moved to
-27, for example, gives 36 disagreements, one for each window, the Makefile and the model
+27, for example, gives 37 disagreements, one for each window, the Makefile and the model
 testbench. The datasheet script now takes its sample-clock period from ``lo_period``. The
 configurations outside CI that run the detect deck (``benches/convergence.toml``,
-``benches/level.toml``, ``benches/theta.toml`` and ``benches/theta_ideal_cd.toml``) are
-checked too, 120 comparisons in all. The phase sweep's own fit
+``benches/level.toml``, ``benches/level_ideal_cd.toml``, ``benches/theta.toml`` and
+``benches/theta_ideal_cd.toml``) are checked too, 124 comparisons in all. The phase sweep's own fit
 (``scripts/theta.tcl`` and ``scripts/model_theta.tcl``, whose windows are typed in the
 Makefile and ``benches/theta.toml``) and the 880-clock beat runs, which have their own event
 file, are not.
@@ -1507,6 +1534,6 @@ What the model still leaves out: the input-free steps of the T lines and the oth
 edges, which the two-polarity fit takes out and which cancel over an LO period; the
 transistors' beat term, a gain that falls with the square of the other channel's output
 (Beat on the transistors, Phase sweep: −86.1 dBc on the transistors at tt against −104.0 dBc
-from the model, 18 dB apart); the expansion of about 0.02% at ss (Level dependence at every
-corner); and the 0.1% of packet named above, which the model carries as measured without a
+from the model, 18 dB apart); the expansion of about 0.02% at ss, which is the Cd
+output-side switches' (Level dependence at every corner); and the 0.1% of packet named above, which the model carries as measured without a
 cause.

@@ -85,7 +85,9 @@ the integrator, and agrees with the transistors within 0.015 to 0.040% (model be
 2ed1198). It leaves out the switch edges' input-free steps, a gain that falls with the square
 of the other channel's output, which gives the transistors' beat its third harmonic (−86 dBc
 at tt on the transistors against −104 dBc from the model, `make transistor-beat` and `make
-theta-sweep`), and an expansion of about 0.02% that the transistors show at ss (design notes,
+theta-sweep`), and an expansion of about 0.02% that the transistors show at ss, which runs
+with the integrator's Cd output-side switches made ideal (`make level-ideal-cd`) trace to
+those switches (design notes,
 The dump's spike, Beat on the transistors, and Level dependence at every corner; pending
 model_level_dependence).
 
@@ -136,6 +138,7 @@ the pending list.
 | `make theta-sweep` | the settled I and Q of a 100 kHz input at five input phases on the transistors at tt (full scale at reltol 1e-4 and 1e-3, half scale at 1e-4) and in the model, with the gain and phase fitted against the phase and the beat harmonics that they predict (`benches/theta.toml`), outside CI (about 45 min of CPU) |
 | `make theta-ideal-cd` | the full-scale sweep of `make theta-sweep` at reltol 1e-4 with the integrator's Cd output-side switches (XM3, XM4) replaced by ideal switches (`benches/theta_ideal_cd.toml`), outside CI (about 17 min of CPU) |
 | `make level-dependence` | the linearity bench's three runs at reltol 1e-5 at tt, ss and ff, and at tt and ss again with chgtol 1e-13, for the comparison with the model's level dependence (`benches/level.toml`), outside CI (about 45 min of CPU) |
+| `make level-ideal-cd` | the linearity bench's three runs at CI's tolerance at tt, ss and ff with the integrator's Cd output-side switches ideal, as in `make theta-ideal-cd` (`benches/level_ideal_cd.toml`), outside CI (about 20 min of CPU) |
 
 `.ci/run` installs what CI needs on a fresh machine and calls `make test`.
 
