@@ -88,7 +88,10 @@ XCLN outn 0 cap_cmim w=25.8e-6 l=25.8e-6
 .csparam spike_start={sa} spike_slot={slot} spike_tick={tick} spike_vin={vin} tstop={sf+10*tick}
 .control
 save v(outp) v(outn)
-tran 0.2n $&tstop 0 0.5n
+* The areas are means over the record's points. Held to 2 ns, the step reads them within 0.5%
+* of a run held to 0.2 ns, under ten parts in a million of gain against a spike of 0.19%,
+* and a run costs a third of one held to 0.5 ns (design notes, Two more cuts).
+tran 0.2n $&tstop 0 2n
 wrdata spike.dat v(outp,outn)
 let spike_start = spike_start
 let spike_slot = spike_slot

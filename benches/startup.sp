@@ -44,34 +44,59 @@ Rsrcn srcn inn 1k
 asource [clk rst_n] clock_reset
 .model clock_reset d_source input_file="$ROOT/build/bench/clock_startup.txt"
 
-* sequencer outputs: kit buffers on the ramping DVDD
+* sequencer outputs: the kit's inverter on the ramping DVDD, as the output stage of a
+* sequencer flip-flop. Its input is what the stage before it would give, 0 or DVDD as DVDD
+* ramps, inverted from the sequencer's output. A whole kit buffer in each line (sg13g2_buf_1,
+* whose output stage is this inverter) cost 42 more lv devices and a sixth more CPU, and
+* read the same peak INP-to-INN current (design notes, Two more cuts).
 * The kit's cells are left to ngspice, which expands $PDK_ROOT itself.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.model logic_level dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.2n t_fall=0.2n
+.model logic_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=0.2n t_fall=0.2n
 aout [seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 seq8 seq9 seq10 seq11 seq12 seq13 seq14 seq15 seq16
 + seq17 seq18 seq19 seq20] [in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13
 + in14 in15 in16 in17 in18 in19 in20] logic_level
-xbuf0 ph0 in0 dvdd 0 sg13g2_buf_1
-xbuf1 ph1 in1 dvdd 0 sg13g2_buf_1
-xbuf2 ph2 in2 dvdd 0 sg13g2_buf_1
-xbuf3 ph3 in3 dvdd 0 sg13g2_buf_1
-xbuf4 ph4 in4 dvdd 0 sg13g2_buf_1
-xbuf5 ph5 in5 dvdd 0 sg13g2_buf_1
-xbuf6 ph6 in6 dvdd 0 sg13g2_buf_1
-xbuf7 ph7 in7 dvdd 0 sg13g2_buf_1
-xbuf8 ph8 in8 dvdd 0 sg13g2_buf_1
-xbuf9 ph9 in9 dvdd 0 sg13g2_buf_1
-xbuf10 ph10 in10 dvdd 0 sg13g2_buf_1
-xbuf11 ph11 in11 dvdd 0 sg13g2_buf_1
-xbuf12 ph12 in12 dvdd 0 sg13g2_buf_1
-xbuf13 ph13 in13 dvdd 0 sg13g2_buf_1
-xbuf14 ph14 in14 dvdd 0 sg13g2_buf_1
-xbuf15 ph15 in15 dvdd 0 sg13g2_buf_1
-xbuf16 ph16 in16 dvdd 0 sg13g2_buf_1
-xbuf17 ph17 in17 dvdd 0 sg13g2_buf_1
-xbuf18 ph18 in18 dvdd 0 sg13g2_buf_1
-xbuf19 ph19 in19 dvdd 0 sg13g2_buf_1
-xbuf20 ph20 in20 dvdd 0 sg13g2_buf_1
+bstage0 stage0 0 v=(1 - v(in0)) * v(dvdd)
+bstage1 stage1 0 v=(1 - v(in1)) * v(dvdd)
+bstage2 stage2 0 v=(1 - v(in2)) * v(dvdd)
+bstage3 stage3 0 v=(1 - v(in3)) * v(dvdd)
+bstage4 stage4 0 v=(1 - v(in4)) * v(dvdd)
+bstage5 stage5 0 v=(1 - v(in5)) * v(dvdd)
+bstage6 stage6 0 v=(1 - v(in6)) * v(dvdd)
+bstage7 stage7 0 v=(1 - v(in7)) * v(dvdd)
+bstage8 stage8 0 v=(1 - v(in8)) * v(dvdd)
+bstage9 stage9 0 v=(1 - v(in9)) * v(dvdd)
+bstage10 stage10 0 v=(1 - v(in10)) * v(dvdd)
+bstage11 stage11 0 v=(1 - v(in11)) * v(dvdd)
+bstage12 stage12 0 v=(1 - v(in12)) * v(dvdd)
+bstage13 stage13 0 v=(1 - v(in13)) * v(dvdd)
+bstage14 stage14 0 v=(1 - v(in14)) * v(dvdd)
+bstage15 stage15 0 v=(1 - v(in15)) * v(dvdd)
+bstage16 stage16 0 v=(1 - v(in16)) * v(dvdd)
+bstage17 stage17 0 v=(1 - v(in17)) * v(dvdd)
+bstage18 stage18 0 v=(1 - v(in18)) * v(dvdd)
+bstage19 stage19 0 v=(1 - v(in19)) * v(dvdd)
+bstage20 stage20 0 v=(1 - v(in20)) * v(dvdd)
+xinv0 ph0 stage0 dvdd 0 sg13g2_inv_1
+xinv1 ph1 stage1 dvdd 0 sg13g2_inv_1
+xinv2 ph2 stage2 dvdd 0 sg13g2_inv_1
+xinv3 ph3 stage3 dvdd 0 sg13g2_inv_1
+xinv4 ph4 stage4 dvdd 0 sg13g2_inv_1
+xinv5 ph5 stage5 dvdd 0 sg13g2_inv_1
+xinv6 ph6 stage6 dvdd 0 sg13g2_inv_1
+xinv7 ph7 stage7 dvdd 0 sg13g2_inv_1
+xinv8 ph8 stage8 dvdd 0 sg13g2_inv_1
+xinv9 ph9 stage9 dvdd 0 sg13g2_inv_1
+xinv10 ph10 stage10 dvdd 0 sg13g2_inv_1
+xinv11 ph11 stage11 dvdd 0 sg13g2_inv_1
+xinv12 ph12 stage12 dvdd 0 sg13g2_inv_1
+xinv13 ph13 stage13 dvdd 0 sg13g2_inv_1
+xinv14 ph14 stage14 dvdd 0 sg13g2_inv_1
+xinv15 ph15 stage15 dvdd 0 sg13g2_inv_1
+xinv16 ph16 stage16 dvdd 0 sg13g2_inv_1
+xinv17 ph17 stage17 dvdd 0 sg13g2_inv_1
+xinv18 ph18 stage18 dvdd 0 sg13g2_inv_1
+xinv19 ph19 stage19 dvdd 0 sg13g2_inv_1
+xinv20 ph20 stage20 dvdd 0 sg13g2_inv_1
 
 .csparam t0={t0} te0={te0} tclk={tclk} tavg={tavg} tmeas={tmeas} tstop={tstop}
 .csparam rst_release={rst_release} vsupply={vdd} order={order}

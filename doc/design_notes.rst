@@ -1000,13 +1000,14 @@ switching ticks set the points.
 
 Two changes would save time but change a circuit, so we leave them as ideas:
 
-- The start-up deck drives the switch lines through 21 kit buffers on the ramping DVDD, 84 lv
+- The start-up deck drove the switch lines through 21 kit buffers on the ramping DVDD, 84 lv
   devices beside the detector's 431. In one run at tt with both supplies together, sources
   that give the bridge level times DVDD in their place took 79,156 iterations and 233 s
   against 86,240 and 321 s (run side by side), because the lv devices cost more per
   iteration. That would be about 10 min of the whole CI. The figures moved (common mode
   0.68 against 1.29 mV, peak INP-to-INN current 0.026 against 0.059 uA), and the buffers
-  are what shows the level shifters a real output stage at low DVDD.
+  are what shows the level shifters a real output stage at low DVDD. Half of this was
+  taken later, keeping the output stage (Two more cuts, below).
 - The clock drivers hold about 260 of the detector's 431 PSP devices, and device evaluation
   is about 85% of a run's time (ngspice's load time against its analysis time). Every tenth
   of the drivers' devices removed would save about 5% of every whole-detector run, about
@@ -1041,6 +1042,78 @@ two-core run of e861400 read 97 min against 146 min on 8 cores), and the same wo
 a quarter between CI runs on this machine, so the budget holds no margin for it. The cuts still
 open are those named above that change a circuit of the bench, and one shared full-scale run,
 which signoff's naming of figures keeps out (signoff/pending, shared_full_scale_run).
+
+Two more cuts
+~~~~~~~~~~~~~
+
+Two cuts that change no circuit of the detector followed, one in each of the two benches that
+grew most since dc42b36.
+
+**Start-up output stages.** Each of the 21 kit buffers (sg13g2_buf_1) is now the kit's
+inverter (sg13g2_inv_1), which is the buffer's output stage with the same devices, driven by a
+source that gives what the buffer's first stage gave: 0 or DVDD as DVDD ramps, inverted from
+the sequencer's output. The level shifters see the same output stage on the same ramping
+supply, and 42 lv devices go. Both forms ran the startup bench at tt, ss and ff side by side
+(``signoff sim`` at 3118118 and with the change, schematics with mixer_core extracted, eight
+jobs on the machine):
+
+====== ============ ====================== ====================== ================
+Corner Order        Common mode (mV)       INP to INN (uA)        Reversal lines
+                    buffer / inverter      buffer / inverter      buffer / inverter
+====== ============ ====================== ====================== ================
+tt     together     1.2858 / 0.9147        0.05858 / 0.05858      0 / 5
+tt     VDD late     1.2855 / 0.9147        0.01958 / 0.01958      0 / 0
+tt     DVDD late    1.2859 / 0.9152        0.35411 / 0.35414      0 / 3
+ss     together     1.0000 / 0.5639        0.09930 / 0.09933      0 / 0
+ss     VDD late     0.9996 / 0.5642        0.02070 / 0.02070      5 / 3
+ss     DVDD late    1.0000 / 0.5636        0.24076 / 0.24164      0 / 0
+ff     together     0.2028 / 0.2887        0.01606 / 0.01606      0 / 0
+ff     VDD late     0.2019 / 0.2887        0.01600 / 0.01600      0 / 0
+ff     DVDD late    0.2026 / 0.2885        0.36972 / 0.36972      0 / 3
+====== ============ ====================== ====================== ================
+
+The nine runs took 50.98 min of CPU with the buffers and 43.78 min with the inverters, 14%
+less. The peak current, read during the ramps, moves by 0.4% at most, so the first stage
+added nothing there. The common mode 64 clocks after the ramps moves by −0.37, −0.44 and
++0.09 mV at the three corners, the same in every order, because the sample-clock edges now
+reach the level shifters about 26 ps sooner (CLK to sample 0.967 against 0.993 ns at tt) and
+the switches' charge into the common mode follows their timing. That is under 1% of the
+50 mV row. Four runs of nine printed three to five time-reversal lines, against one before,
+all at the CLK edge at 31.914 us, the first after reset (Time reversal in the Icarus shim),
+and every run's switch sequence held.
+
+**Spike runs' step.** The four spike runs of the model bench held the step to 0.5 ns, about
+17,000 points and 21 s a run, twelve runs in the bench and twelve more in its planted fault.
+The area of each dump is the mean over the record's points, so its accuracy follows the
+points kept. The areas of the five dumps of the +1 V and +0.5 V runs at tt, against the same
+runs held to 0.2 ns (runs by hand on the decks that the model bench at 4a8bee8 wrote):
+
+============ ================== ==================
+Step limit   Full scale         Half scale
+============ ================== ==================
+0.5 ns (CI)  within 0.05%       within 0.09%
+1 ns         within 0.13%       within 0.18%
+2 ns         within 0.39%       within 0.47%
+============ ================== ==================
+
+The largest difference in each column is that of the dump with no bank, whose area is
+about a fifteenth of a C1 dump's. At 2 ns a run keeps about 5,000 points and takes 7 s. The model's
+figures at each corner (model bench at 4a8bee8 and with the deck held to 2 ns, schematics
+with mixer_core extracted for the block runs):
+
+====== ======================= ======================= =======================
+Corner beat_h3 (dBc)           agree_pct (%)           Level change (%)
+       0.5 ns / 2 ns           0.5 ns / 2 ns           0.5 ns / 2 ns
+====== ======================= ======================= =======================
+tt     −103.96 / −104.05       0.02455 / 0.02465       −0.00242 / −0.00239
+ss     −115.20 / −115.17       0.04039 / 0.04067       +0.00044 / +0.00043
+ff     −103.72 / −103.92       0.01453 / 0.01405       −0.00253 / −0.00247
+====== ======================= ======================= =======================
+
+dr_db did not move. The largest change, 0.2 dB of beat_h3 and 0.0005 points of agreement,
+is far below a fifth of either row's margin, so the deck now holds the step to 2 ns. The
+model bench at tt took 182 s of CPU against 245 s, and the bench with its fault about 5 min
+less in CI.
 
 Level dependence at every corner
 --------------------------------
