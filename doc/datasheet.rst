@@ -94,7 +94,7 @@ line at each step of the plot.
 Results
 -------
 
-Every figure below comes from the CI run of 9ff380e (``signoff run`` on both configurations)
+Every figure below comes from the CI run of a118c88 (``signoff run`` on both configurations)
 and is the worst over the corners tt (3.3 V, 27 C), ss (3.0 V, −20 C) and ff (3.6 V, 85 C),
 with DVDD at 1.2, 1.08 and 1.32 V, and over five mismatch samples where the row has them.
 "Schematic" means the xschem cells with estimated wire loads and mixer_core as its extracted
@@ -188,17 +188,17 @@ at tt.
      - schematic, mixer_core extracted
    * - output common-mode error 64 clocks after start-up, three ramp orders
      - ≤ 50 mV
-     - 1.29 mV
+     - 0.92 mV
      - tt, DVDD late
      - schematic, mixer_core extracted
    * - third harmonic of the 1 kHz beat, full-scale 101 kHz input
      - ≤ −60 dBc
-     - −103.7 dBc
+     - −103.9 dBc
      - ff
      - model (transistors at tt: −86.1 dBc, outside CI)
    * - beat's third harmonic, stretch (gates nothing)
      - ≤ −72 dBc
-     - −103.7 dBc
+     - −103.9 dBc
      - ff
      - model
    * - dynamic range in a 1 kHz band, stretch (gates nothing)
@@ -208,7 +208,7 @@ at tt.
      - model
    * - model against transistors, full-scale amplitude
      - ≤ 0.3%
-     - 0.040%
+     - 0.041%
      - ss
      - model and schematic, mixer_core extracted
    * - sequencer testbench failures

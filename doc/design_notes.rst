@@ -1040,8 +1040,10 @@ dc42b36 (47 to 54 min), so the 20 ns limit's tenth is inside the machine's scatt
 linearity costs about 2 min more. With every core loaded a run costs more CPU than alone (the
 two-core run of e861400 read 97 min against 146 min on 8 cores), and the same work scatters by
 a quarter between CI runs on this machine, so the budget holds no margin for it. The cuts still
-open are those named above that change a circuit of the bench, and one shared full-scale run,
-which signoff's naming of figures keeps out (signoff/pending, shared_full_scale_run).
+open then were the two named above that change a circuit of the bench, and one shared
+full-scale run, which signoff's naming of figures keeps out (signoff/pending,
+shared_full_scale_run). Half of the first was taken next, with a cut in the model bench's
+spike runs (Two more cuts); fewer driver devices and the shared run stay open.
 
 Two more cuts
 ~~~~~~~~~~~~~
@@ -1114,6 +1116,14 @@ dr_db did not move. The largest change, 0.2 dB of beat_h3 and 0.0005 points of a
 is far below a fifth of either row's margin, so the deck now holds the step to 2 ns. The
 model bench at tt took 182 s of CPU against 245 s, and the bench with its fault about 5 min
 less in CI.
+
+The whole ``.ci/run`` on a clean clone at a118c88, with both cuts in (8 cores, nothing else
+running), took 30 min 10 s of wall and 145.2 min of CPU (143 min 58 s user and 1 min 12 s
+sys), against 31 min 45 s and 154.9 min at 9ff380e. That is inside the budget of 150 min but
+not the aim of 130 min, and the machine's scatter between identical runs (a quarter, above)
+is larger than the margin. Every worst figure of the run equals that of 9ff380e except the start-up
+common mode (0.915 mV worst, at tt with DVDD late), beat_h3 (−103.92 dBc worst, at ff), and
+model_agreement (0.0407% worst, at ss), which moved as the tables above show.
 
 Level dependence at every corner
 --------------------------------

@@ -12,7 +12,7 @@ SystemVerilog sequencer makes every switch phase from a 12.8 MHz clock.
 ## Results
 
 Every figure comes from one whole CI run (`.ci/run`, which calls `signoff run` on both
-configurations) at commit 9ff380e, on 8 cores, and is the worst over the corners tt (3.3 V,
+configurations) at commit a118c88, on 8 cores, and is the worst over the corners tt (3.3 V,
 27 C), ss (3.0 V, −20 C) and ff (3.6 V, 85 C), and over the five mismatch samples where the
 row has them. Both configurations ended SIGNOFF PASS. The datasheet
 (`doc/datasheet.rst`) gives the same table with the conditions of use and the main curves.
@@ -31,11 +31,11 @@ row has them. Both configurations ended SIGNOFF PASS. The datasheet
 | common-mode loop phase margin | ≥ 60° | 94.8° | ff | schematic, mixer_core extracted |
 | input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C) | ≤ 40 µV rms | 20.5 µV | ff | schematic, mixer_core extracted |
 | supply current with IREF, 3.3 V, 27 C | ≤ 900 µA | 334 µA | tt | schematic, mixer_core extracted |
-| output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 1.29 mV | tt, DVDD late | schematic, mixer_core extracted |
-| third harmonic of the 1 kHz beat, full-scale 101 kHz input | ≤ −60 dBc | −103.7 dBc | ff | model (transistors at tt: −86.1 dBc, outside CI) |
-| beat's third harmonic, stretch (gates nothing) | ≤ −72 dBc | −103.7 dBc | ff | model |
+| output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 0.92 mV | tt, DVDD late | schematic, mixer_core extracted |
+| third harmonic of the 1 kHz beat, full-scale 101 kHz input | ≤ −60 dBc | −103.9 dBc | ff | model (transistors at tt: −86.1 dBc, outside CI) |
+| beat's third harmonic, stretch (gates nothing) | ≤ −72 dBc | −103.9 dBc | ff | model |
 | dynamic range in a 1 kHz band, stretch (gates nothing) | ≥ 90 dB | 91.3 dB | ff | model |
-| model against transistors, full-scale amplitude | ≤ 0.3% | 0.040% | ss | model and schematic, mixer_core extracted |
+| model against transistors, full-scale amplitude | ≤ 0.3% | 0.041% | ss | model and schematic, mixer_core extracted |
 | sequencer testbench failures | 0 | 0 |  | RTL in Icarus, with the model |
 | sample clocks checked by the testbench | ≥ 256 | 1024 |  | RTL in Icarus |
 | outputs unknown after reset | 0 | 0 |  | RTL in Icarus, 64 resets |
@@ -81,8 +81,8 @@ is 27 clocks, from which the measurement scripts take the settled output
 of the integrator's one decay (design notes, Cost of verification). The model takes its
 parameters from block runs at each corner, including the spike that every dump puts on the
 output while the OTA settles (about 0.19% of gain over a period) and the banks' packets into
-the integrator, and agrees with the transistors within 0.015 to 0.040% (model bench at
-2ed1198). It leaves out the switch edges' input-free steps, a gain that falls with the square
+the integrator, and agrees with the transistors within 0.014 to 0.041% (CI run of
+a118c88). It leaves out the switch edges' input-free steps, a gain that falls with the square
 of the other channel's output, which gives the transistors' beat its third harmonic (−86 dBc
 at tt on the transistors against −104 dBc from the model, `make transistor-beat` and `make
 theta-sweep`), and an expansion of about 0.02% that the transistors show at ss, which runs
@@ -91,19 +91,21 @@ those switches (design notes,
 The dump's spike, Beat on the transistors, and Level dependence at every corner; pending
 model_level_dependence).
 
-All 60 whole-detector runs of the CI run of 9ff380e (three of them in the model fault) passed their
-switch-sequence check. One, startup at ss with VDD late, printed five time-reversal lines,
-which the runner accepts only because its sequence held. The five planted faults were caught:
+All 60 whole-detector runs of the CI run of a118c88 (three of them in the model fault) passed
+their switch-sequence check. Four startup runs (tt with both supplies together and with DVDD
+late, ss with VDD late, ff with DVDD late) printed three to five time-reversal lines, all at
+the first CLK edge after reset, which the runner accepts only because their sequence held. The five planted faults were caught:
 the OTA tail (ota_settling), the VCM divider (beat_h3, through the model), the sequencer's Q
 offset (logic_bench), and in mixer_core an open C2 top-plate strap (LVS) and a dump switch
 drawn unflipped (charge_ratio). Outside CI, the crossings of the ranges, five mismatch
 samples of the vector error and compression, and a source common mode 0.25 V off VCM are in
 the design notes, with the runs that made them.
 
-That CI run took 31 min 45 s of wall time and 154.9 min of CPU (153 min 43 s user and 1 min
-11 s sys) on 8 cores, over the 150 min budget; identical work has read 123 to 150 min on this
-machine (design notes, Linearity at reltol 1e-4 and the tones step limit, Whole CI). The tones
-bench's 32 runs and the startup bench's nine are most of it. `signoff/pending` holds the plan's
+That CI run took 30 min 10 s of wall time and 145.2 min of CPU (143 min 58 s user and 1 min
+12 s sys) on 8 cores, inside the 150 min budget but short of the 130 min aimed at; identical
+work has read 123 to 150 min on this machine (design notes, Linearity at reltol 1e-4 and the
+tones step limit, Whole CI and Two more cuts). The tones bench's 32 runs and the startup
+bench's nine are most of it. `signoff/pending` holds the plan's
 budget for a single 81-clock transient, which no bench runs any more, the two blocks not drawn
 yet, one item that signoff's naming of figures keeps open (a shared full-scale run), and the
 model's level dependence at ss and ff.
