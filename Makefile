@@ -199,20 +199,20 @@ theta-sweep: all
 	@echo "half scale:"; tclsh scripts/theta.tcl 5.6640625e-6 3 0.5 $(call theta_records,_half)
 
 # The full-scale sweep at reltol 1e-4 with Cd's output-side switches ideal
-# (benches/theta_ideal_cd.toml). About 17 min of CPU.
+# (benches/ideal_cd.toml). About 17 min of CPU.
 IDEAL_CD_NETLISTS := $(CELLS:%=build/ideal_cd/%.spice)
 
 theta-ideal-cd: all $(IDEAL_CD_NETLISTS)
-	@status=0; signoff sim benches/theta_ideal_cd.toml $(foreach p,$(THETA_PHASES),ideal_cd_$(firstword $(subst :, ,$(p)))) \
+	@status=0; signoff sim benches/ideal_cd.toml $(foreach p,$(THETA_PHASES),ideal_cd_$(firstword $(subst :, ,$(p)))) \
 	    --corner tt --out build/theta-ideal-cd > build/theta-ideal-cd.txt 2>&1 || status=$$?; \
 	    cat build/theta-ideal-cd.txt; test $$status = 0
 	@tclsh scripts/theta.tcl 5.6640625e-6 3 1.0 $(foreach p,$(THETA_PHASES),$(lastword $(subst :, ,$(p))) \
 	    build/theta-ideal-cd/spec/ideal_cd_$(firstword $(subst :, ,$(p)))/tt/detect/detect.dat)
 
 # The linearity bench's three runs at CI's tolerance at every corner with the same ideal
-# switches (benches/level_ideal_cd.toml). About 20 min of CPU, 7 min on three cores.
+# switches (benches/ideal_cd.toml). About 20 min of CPU, 7 min on three cores.
 level-ideal-cd: all $(IDEAL_CD_NETLISTS)
-	@status=0; signoff sim benches/level_ideal_cd.toml linearity_ideal_cd --corner tt,ss,ff \
+	@status=0; signoff sim benches/ideal_cd.toml linearity_ideal_cd --corner tt,ss,ff \
 	    --out build/level-ideal-cd > build/level-ideal-cd.txt 2>&1 || status=$$?; \
 	    cat build/level-ideal-cd.txt; test $$status = 0
 

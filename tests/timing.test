@@ -13,8 +13,7 @@ namespace eval timing {
         benches/seq_cosim.sp benches/ota_settle.sp benches/integrator_swing.sp benches/dump_spike.sp
         signoff/cacsync.toml signoff/detector_benches.toml signoff/block_benches.toml
         benches/characterisation.toml benches/crossings.toml benches/convergence.toml
-        benches/level.toml benches/level_ideal_cd.toml benches/theta.toml benches/theta_ideal_cd.toml
-        Makefile
+        benches/level.toml benches/theta.toml benches/ideal_cd.toml Makefile
         tb/cacsync_model_tb.sv tb/cacsync_seq_tb.sv tb/cacsync_reset_tb.sv flow/cacsync_seq.sdc
         scripts/cacsync_measure.tcl scripts/clock_source.tcl scripts/model.tcl
         scripts/cacsync_model.tcl scripts/datasheet_plots.tcl
@@ -29,11 +28,11 @@ namespace eval timing {
         benches/crossings.toml {}
         benches/convergence.toml {detect_tight tones_tight linearity_tight supply_tight}
         benches/level.toml {linearity_converged linearity_converged_chgtol}
-        benches/level_ideal_cd.toml {linearity_ideal_cd}
         benches/theta.toml {theta_0 theta_22 theta_45 theta_67 theta_90 theta_0_coarse
             theta_22_coarse theta_45_coarse theta_67_coarse theta_90_coarse theta_0_half
             theta_22_half theta_45_half theta_67_half theta_90_half}
-        benches/theta_ideal_cd.toml {ideal_cd_0 ideal_cd_22 ideal_cd_45 ideal_cd_67 ideal_cd_90}
+        benches/ideal_cd.toml {ideal_cd_0 ideal_cd_22 ideal_cd_45 ideal_cd_67 ideal_cd_90
+            linearity_ideal_cd}
     }
 
     # window arguments of the measurement scripts: the index of the start and of the period
@@ -617,7 +616,7 @@ test timing-17 {the settling window of the model's parameters} -body {
 
 test timing-18 {a deck with another reset tick disagrees with every copy of it} -body {
     timing::changed deck benches/detector.inc {nrst=26} {nrst=27}
-} -result {{signoff/cacsync.toml, bench tones: tones.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/cacsync.toml, bench model: model.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench detect: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench linearity: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench input_high: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench input_low: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench detect_tight: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench tones_tight: tones.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench linearity_tight: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/level.toml, bench linearity_converged: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/level.toml, bench linearity_converged_chgtol: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/level_ideal_cd.toml, bench linearity_ideal_cd: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta_ideal_cd.toml, bench ideal_cd_0: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta_ideal_cd.toml, bench ideal_cd_22: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta_ideal_cd.toml, bench ideal_cd_45: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta_ideal_cd.toml, bench ideal_cd_67: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta_ideal_cd.toml, bench ideal_cd_90: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {Makefile, clock_detect.txt: the RST_N release tick is 26, expected 27} {tb/cacsync_model_tb.sv: NRST is 26, expected 27} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks}}
+} -result {{signoff/cacsync.toml, bench tones: tones.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/cacsync.toml, bench model: model.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench detect: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench linearity: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench input_high: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench input_low: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench detect_tight: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench tones_tight: tones.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench linearity_tight: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/level.toml, bench linearity_converged: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/level.toml, bench linearity_converged_chgtol: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_0: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_22: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_45: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_67: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_90: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench linearity_ideal_cd: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {Makefile, clock_detect.txt: the RST_N release tick is 26, expected 27} {tb/cacsync_model_tb.sv: NRST is 26, expected 27} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks}}
 
 # copies that cannot be checked
 
