@@ -84,7 +84,7 @@ spikes (model at tt, from ``make datasheet-plots`` at 8971852). The output must 
 read as its average over whole LO periods (10 us), or through a filter whose response has
 nulls at 100 kHz and its multiples. Each dump also puts a spike on the output while the OTA
 settles: the output first moves against the step, by about half of it, and recovers within
-about 100 ns. The average over a period takes it in with the rest (about 0.19% of gain), and
+about 100 ns. The average over a period takes it in with the rest (about 0.19% of gain, model bench at 13f3735), and
 the model draws it as a pulse of the same area one settling constant wide, which is the thin
 line at each step of the plot.
 
@@ -107,13 +107,14 @@ The model carries, from those block runs: the banks' packets into the integrator
 the OTA's gain against its output swing, its settling constant and slew, the sampling
 aperture of each bank, the noise, and the area of the spike that every dump puts on the
 output while the OTA settles (linear and cubic in the dump's step, about 0.19% of gain over
-an LO period). It leaves out three things (design notes, The dump's spike, Level dependence
+an LO period, model bench at 13f3735). It leaves out three things (design notes, The dump's spike, Level dependence
 at every corner and Beat on the transistors). The first is the input-free steps of the switch
 edges, which cancel over an LO period. The second is a gain that falls with the square of the
-other channel's output: it sets the transistors' beat third harmonic, −86 dBc at tt from
-880-clock runs at reltol 1e-4 against the model's −104 dBc, both well inside the row's
-−60 dBc. The third is an expansion of about 0.02% at ss, which is the integrator's Cd
-output-side switches' (runs with those switches ideal, ``make level-ideal-cd``). The model's beat_h3 and dynamic
+other channel's output: it sets the transistors' beat third harmonic, −86.1 dBc at tt from
+880-clock runs at reltol 1e-4 (``make transistor-beat`` at 4a144e0) against the model's
+−104.05 dBc (CI run of a118c88), both well inside the row's −60 dBc. The third is the
+expansion of 0.024% at ss (CI run of a118c88), which is the integrator's Cd output-side
+switches' (runs with those switches ideal, ``make level-ideal-cd`` at 4a8bee8). The model's beat_h3 and dynamic
 range rows below are therefore the model's, and the transistor beat stands beside them only
 at tt.
 
@@ -195,7 +196,7 @@ at tt.
      - ≤ −60 dBc
      - −103.9 dBc
      - ff
-     - model (transistors at tt: −86.1 dBc, outside CI)
+     - model (transistors at tt: −86.1 dBc, ``make transistor-beat`` at 4a144e0, outside CI)
    * - beat's third harmonic, stretch (gates nothing)
      - ≤ −72 dBc
      - −103.9 dBc
@@ -289,12 +290,13 @@ fundamental at full gain, so the front end's anti-alias filter must remove them.
 
 Gain against that at 0.1 V, with θ = 0. The model's curve comes from model runs at each
 amplitude, so it holds the OTA's gain against its swing and the dump spike's cubic term. The
-transistor point is the linearity bench's 2 Vpp against 0.2 Vpp at reltol 1e-4. At tt the
-transistors' figure moves between −0.005% and +0.005% with the solver's tolerance and the
-model's −0.002% lies inside that spread. At ss the transistors expand by about 0.02% at every
+transistor point is the linearity bench's 2 Vpp against 0.2 Vpp at reltol 1e-4 (at
+8971852). At tt the transistors' figure moves between −0.005% and +0.005% with the solver's
+tolerance (the linearity bench and ``make level-dependence`` at 8971852) and the model's
+−0.002% lies inside that spread. At ss the transistors expand by 0.020 to 0.024% at every
 tolerance and the model does not; with the integrator's Cd output-side switches ideal they
-compress by 0.03% there, so the expansion is those switches' (design notes, Level dependence
-at every corner).
+compress by 0.032% there (``make level-ideal-cd`` at 4a8bee8), so the expansion is those
+switches' (design notes, Level dependence at every corner).
 
 .. image:: plots/compression.png
    :alt: gain against input amplitude

@@ -1207,7 +1207,7 @@ solver, so the model does not carry them.
 
 The phase sweep (below) found the integrator's Cd output-side switches (XM3 and XM4) behind
 most of the cross-channel term, so the linearity bench was run with them ideal too: ``make
-level-ideal-cd`` (``benches/level_ideal_cd.toml``) runs its three runs at CI's tolerance
+level-ideal-cd`` (``benches/ideal_cd.toml``) runs its three runs at CI's tolerance
 (reltol 1e-4, chgtol 1e-13) at every corner with each CMOS pair replaced by one 2 kΩ switch,
 as ``make theta-ideal-cd`` does. All figures are ``signoff sim`` at 4a8bee8 with the
 configuration as committed, schematics with mixer_core extracted, no time-reversal line.
@@ -1333,7 +1333,7 @@ fitted. The term that makes the beat is therefore mostly between the channels: e
 gain falls with the square of the other's output. The linearity bench, at θ = 0 with Q near
 zero, sees only a, which is why the level dependence there is small.
 
-``make theta-ideal-cd`` (``benches/theta_ideal_cd.toml``) runs the full-scale sweep at 1e-4
+``make theta-ideal-cd`` (``benches/ideal_cd.toml``) runs the full-scale sweep at 1e-4
 with the integrator's Cd output-side switches (XM3 and XM4, both channels) replaced by ideal
 2 kΩ switches. It read gain errors of −0.3036, −0.3011, −0.2995, −0.3053 and −0.3068% at the
 five phases and a cos 4θ term of −29.0 ppm, which predicts H3 at −91.0 dBc (``signoff sim``
@@ -1395,8 +1395,8 @@ temporary folder to show that each kind of disagreement is caught. A deck with n
 27, for example, gives 37 disagreements, one for each window, the Makefile and the model
 testbench. The datasheet script now takes its sample-clock period from ``lo_period``. The
 configurations outside CI that run the detect deck (``benches/convergence.toml``,
-``benches/level.toml``, ``benches/level_ideal_cd.toml``, ``benches/theta.toml`` and
-``benches/theta_ideal_cd.toml``) are checked too, 124 comparisons in all. The phase sweep's own fit
+``benches/level.toml``, ``benches/theta.toml`` and ``benches/ideal_cd.toml``) are checked
+too, 124 comparisons in all. The phase sweep's own fit
 (``scripts/theta.tcl`` and ``scripts/model_theta.tcl``, whose windows are typed in the
 Makefile and ``benches/theta.toml``) and the 880-clock beat runs, which have their own event
 file, are not.
@@ -1616,7 +1616,7 @@ every linear coefficient within 0.03% of its value at 1e-4.
 What the model still leaves out: the input-free steps of the T lines and the other switch
 edges, which the two-polarity fit takes out and which cancel over an LO period; the
 transistors' beat term, a gain that falls with the square of the other channel's output
-(Beat on the transistors, Phase sweep: −86.1 dBc on the transistors at tt against −104.0 dBc
-from the model, 18 dB apart); the expansion of about 0.02% at ss, which is the Cd
+(Beat on the transistors, Phase sweep: −86.1 dBc on the transistors at tt at 4a144e0 against
+−104.05 dBc from the model in the CI run of a118c88, 18 dB apart); the expansion of about 0.02% at ss, which is the Cd
 output-side switches' (Level dependence at every corner); and the 0.1% of packet named above, which the model carries as measured without a
 cause.

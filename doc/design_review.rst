@@ -220,8 +220,8 @@ detect bench. U2's repair belongs to the drawing of the channel.
        The model's level dependence (−0.0024%, +0.0004%, −0.0025%) matches within 0.01
        points at tt and misses at ss by 0.02 points; ``make level-ideal-cd`` traces the
        expansion at ss to the integrator's Cd output-side switches (−0.0324% with them
-       ideal). The miss stays open in signoff/pending as model_level_dependence (design
+       ideal, at 4a8bee8). The miss stays open in signoff/pending as model_level_dependence (design
        notes, Level dependence at every corner). ``make
        transistor-beat`` and ``make theta-sweep`` set the beat on the transistors beside the
-       model's: −86.1 dBc against −104.0 dBc at tt, the gap being a gain that falls with the
+       model's: −86.1 dBc (at 4a144e0) against −104.05 dBc at tt (CI run of a118c88), the gap being a gain that falls with the
        square of the other channel's output (design notes, Phase sweep).

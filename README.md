@@ -32,7 +32,7 @@ row has them. Both configurations ended SIGNOFF PASS. The datasheet
 | input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C) | ≤ 40 µV rms | 20.5 µV | ff | schematic, mixer_core extracted |
 | supply current with IREF, 3.3 V, 27 C | ≤ 900 µA | 334 µA | tt | schematic, mixer_core extracted |
 | output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 0.92 mV | tt, DVDD late | schematic, mixer_core extracted |
-| third harmonic of the 1 kHz beat, full-scale 101 kHz input | ≤ −60 dBc | −103.9 dBc | ff | model (transistors at tt: −86.1 dBc, outside CI) |
+| third harmonic of the 1 kHz beat, full-scale 101 kHz input | ≤ −60 dBc | −103.9 dBc | ff | model (transistors at tt: −86.1 dBc, `make transistor-beat` at 4a144e0, outside CI) |
 | beat's third harmonic, stretch (gates nothing) | ≤ −72 dBc | −103.9 dBc | ff | model |
 | dynamic range in a 1 kHz band, stretch (gates nothing) | ≥ 90 dB | 91.3 dB | ff | model |
 | model against transistors, full-scale amplitude | ≤ 0.3% | 0.041% | ss | model and schematic, mixer_core extracted |
@@ -80,14 +80,15 @@ contains it. DVDD is 1.2, 1.08 and 1.32 V at the three corners. Every whole-dete
 is 27 clocks, from which the measurement scripts take the settled output
 of the integrator's one decay (design notes, Cost of verification). The model takes its
 parameters from block runs at each corner, including the spike that every dump puts on the
-output while the OTA settles (about 0.19% of gain over a period) and the banks' packets into
+output while the OTA settles (about 0.19% of gain over a period, model bench at 13f3735) and the banks' packets into
 the integrator, and agrees with the transistors within 0.014 to 0.041% (CI run of
 a118c88). It leaves out the switch edges' input-free steps, a gain that falls with the square
-of the other channel's output, which gives the transistors' beat its third harmonic (−86 dBc
-at tt on the transistors against −104 dBc from the model, `make transistor-beat` and `make
-theta-sweep`), and an expansion of about 0.02% that the transistors show at ss, which runs
-with the integrator's Cd output-side switches made ideal (`make level-ideal-cd`) trace to
-those switches (design notes,
+of the other channel's output, which gives the transistors' beat its third harmonic (−86.1 dBc
+at tt on the transistors, `make transistor-beat` at 4a144e0, against −104.05 dBc from the
+model in the CI run of a118c88; the phase sweep of `make theta-sweep` at 8971852 finds the
+term), and the expansion of 0.024% that the transistors show at ss in the CI run of
+a118c88, which runs with the integrator's Cd output-side switches made ideal (`make
+level-ideal-cd` at 4a8bee8) trace to those switches (design notes,
 The dump's spike, Beat on the transistors, and Level dependence at every corner; pending
 model_level_dependence).
 
@@ -138,9 +139,9 @@ the pending list.
 | `make convergence` | every bench that reads a small difference once more at tt with reltol ten times tighter than CI's (`benches/convergence.toml`), outside CI (about 35 min of CPU). The startup bench stops there with a time step too small (design notes, Solver share of small differences). Linearity, which CI runs at reltol 1e-4 with chgtol 1e-13, runs there at 1e-4 with chgtol 1e-14; its runs at 1e-5 are `make level-dependence` |
 | `make transistor-beat` | the 1 kHz beat of a 101 kHz input at full and half scale on the transistors at tt, 880 clocks at reltol 1e-4, and full scale again at the deck's own 1e-3 (`benches/beat.toml`), outside CI (about 1 h 40 min on three cores, 4 h of CPU) |
 | `make theta-sweep` | the settled I and Q of a 100 kHz input at five input phases on the transistors at tt (full scale at reltol 1e-4 and 1e-3, half scale at 1e-4) and in the model, with the gain and phase fitted against the phase and the beat harmonics that they predict (`benches/theta.toml`), outside CI (about 45 min of CPU) |
-| `make theta-ideal-cd` | the full-scale sweep of `make theta-sweep` at reltol 1e-4 with the integrator's Cd output-side switches (XM3, XM4) replaced by ideal switches (`benches/theta_ideal_cd.toml`), outside CI (about 17 min of CPU) |
+| `make theta-ideal-cd` | the full-scale sweep of `make theta-sweep` at reltol 1e-4 with the integrator's Cd output-side switches (XM3, XM4) replaced by ideal switches (`benches/ideal_cd.toml`), outside CI (about 17 min of CPU) |
 | `make level-dependence` | the linearity bench's three runs at reltol 1e-5 at tt, ss and ff, and at tt and ss again with chgtol 1e-13, for the comparison with the model's level dependence (`benches/level.toml`), outside CI (about 45 min of CPU) |
-| `make level-ideal-cd` | the linearity bench's three runs at CI's tolerance at tt, ss and ff with the integrator's Cd output-side switches ideal, as in `make theta-ideal-cd` (`benches/level_ideal_cd.toml`), outside CI (about 20 min of CPU) |
+| `make level-ideal-cd` | the linearity bench's three runs at CI's tolerance at tt, ss and ff with the integrator's Cd output-side switches ideal, as in `make theta-ideal-cd` (`benches/ideal_cd.toml`), outside CI (about 20 min of CPU) |
 
 `.ci/run` installs what CI needs on a fresh machine and calls `make test`.
 
