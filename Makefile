@@ -130,7 +130,7 @@ test: all tcltest seq-check
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Outside CI: each block's shortest bench at the crossings of the ranges, the whole detector
-# under mismatch, and with the source common mode 0.25 V off VCM. The design notes keep the
+# under mismatch, and with the source common mode 0.25 V off VCM (vector error and compression). The design notes keep the
 # results, failures too.
 crossings: all
 	@status=0; signoff sim benches/crossings.toml ota_settle ota_loop clkdrv mixer --out build/crossings \
@@ -141,7 +141,8 @@ mismatch: all
 	    > build/mismatch.txt 2>&1 || status=$$?; cat build/mismatch.txt; exit $$status
 
 input-range: all
-	@status=0; signoff sim benches/characterisation.toml input_high input_low --corner tt,ss --out build/input-range \
+	@status=0; signoff sim benches/characterisation.toml input_high input_low linearity_high linearity_low \
+	    --corner tt,ss,ff --out build/input-range \
 	    > build/input-range.txt 2>&1 || status=$$?; cat build/input-range.txt; exit $$status
 
 # Outside CI: every bench that reads a small difference once more at tt, at ten times CI's

@@ -313,7 +313,11 @@ proc to_bus {net xFrom y layer} {
 set leftBuses {BOTTOM2N BOTTOM2P BOTTOM1N BOTTOM1P VCM INN INP B2B B2 SN2B SN2 SP2B SP2 B1B B1 SN1B SN1 SP1B SP1 VSS VDD}
 # On the right every top-plate line crosses each phase bus once and no phase
 # line crosses a top-plate bus, so P and N see the same clock coupling.
-set rightBuses {TOP1P TOP2P TOP1N TOP2N SUMP VCMI SUMN T1 D1 T2 D2 VSSR}
+# The plate and summing buses are a mirror about VCMI, P to N, between two
+# grounded shields, so that each bank's P and N buses see the same coupling
+# to the other bank's P and N buses. With TOP2P between TOP1P and TOP1N the
+# input's common mode came out as a differential offset.
+set rightBuses {SHIELDW TOP1P TOP2P SUMP VCMI SUMN TOP2N TOP1N SHIELDE T1 D1 T2 D2 VSSR}
 set busPitch 0.9
 set x [expr {$leftTransX - 1.6}]
 foreach net $leftBuses {
@@ -404,6 +408,23 @@ bus_tap VSS $ringY
 hwire m5 $ringEast $busX(VSSR) $ringY 0.4
 stack $busX(VSSR) $ringY 5 4
 bus_tap VSSR $ringY
+
+# The plate buses share one span, VCMI covers both summing buses, and the
+# shields run from the ring's ground line past the plate buses, so that
+# mirrored pairs run beside each other over equal lengths.
+set plateSpan {}
+foreach net {TOP1P TOP2P TOP1N TOP2N} {
+    set plateSpan [concat $plateSpan $busSpan($net)]
+}
+set plateSpan [lsort -real $plateSpan]
+foreach net {TOP1P TOP2P TOP1N TOP2N} {
+    lappend busSpan($net) [lindex $plateSpan 0] [lindex $plateSpan end]
+}
+lappend busSpan(VCMI) {*}$busSpan(SUMP) {*}$busSpan(SUMN)
+foreach net {SHIELDW SHIELDE} {
+    stack $busX($net) $ringY 5 4
+    lappend busSpan($net) $ringY [lindex $plateSpan end]
+}
 
 # buses
 foreach net [concat $leftBuses $rightBuses] {

@@ -275,6 +275,17 @@ proc cacsync::settled_iq {path start periods {base ""}} {
     return [list [settled "$name I" $i_means] [settled "$name Q" $q_means]]
 }
 
+# Settled |I + jQ| of a file "t I t Q" from PERIODS whole LO periods starting at START. The
+# amplitude of each period is settled as one series, because a run read with its offset has
+# a channel that carries little more than that offset, whose start from reset is no clean
+# decay, and such a channel moves the amplitude only in the second order.
+proc cacsync::settled_amplitude {path start periods} {
+    lassign [read_transient $path 2] i_wave q_wave
+    set amplitudes [lmap i [period_means {*}$i_wave $start $periods] \
+                        q [period_means {*}$q_wave $start $periods] {expr {hypot($i, $q)}}]
+    return [settled "[file tail [file dirname $path]] amplitude" $amplitudes]
+}
+
 # The last LO period's mean of I and Q: the output offset of a run with no input.
 proc cacsync::last_period_iq {path start periods} {
     variable lo_period

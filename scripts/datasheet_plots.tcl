@@ -85,9 +85,8 @@ cacsync::main datasheet_plots.tcl {
     }
     datasheet::write_rows [file join $work compression.dat] $rows
     set linearity [file join $spec linearity tt]
-    set base [file join $linearity zero detect.dat]
-    lassign [cacsync::settled_iq [file join $linearity fs detect.dat] 5.6640625e-6 3 $base] full
-    lassign [cacsync::settled_iq [file join $linearity lo detect.dat] 5.6640625e-6 3 $base] low
+    set full [cacsync::settled_amplitude [file join $linearity fs detect.dat] 5.6640625e-6 3]
+    set low [cacsync::settled_amplitude [file join $linearity lo detect.dat] 5.6640625e-6 3]
     datasheet::write_rows [file join $work compression_circuit.dat] \
         [list [list 1.0 [expr {100.0 * ($full / (10.0 * $low) - 1.0)}]]]
 

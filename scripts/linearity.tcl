@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # linearity.tcl DIR T_START PERIODS: gain compression at full scale against 0.2 Vpp, and offset
 #
-# Runs fs (2 Vpp) and lo (0.2 Vpp), each less the run zero with no input; each response is the
-# settled I and Q of PERIODS (at least 3) whole LO periods from T_START. The offset is the
-# zero run's mean over its last LO period. level_change_pct is the same change with its sign
-# (positive where full scale gains more than ten times 0.2 Vpp), as model.tcl prints it for the
-# model.
+# Runs fs (2 Vpp) and lo (0.2 Vpp) are read as they are, offset included, since every figure
+# is taken before digital correction; each response is the settled |I + jQ| of PERIODS (at
+# least 3) whole LO periods from T_START. The offset is the mean of the run zero, with no
+# input, over its last LO period. level_change_pct is the same change with its sign (positive
+# where full scale gains more than ten times 0.2 Vpp), as model.tcl prints it for the model.
 
 source [file join [file dirname [info script]] cacsync_measure.tcl]
 
@@ -17,8 +17,8 @@ cacsync::main linearity.tcl {
     set zero [file join $directory zero detect.dat]
 
     foreach level {fs lo} {
-        lassign [cacsync::settled_iq [file join $directory $level detect.dat] $start $periods $zero] i q
-        set amplitude($level) [expr {hypot($i, $q)}]
+        set amplitude($level) [cacsync::settled_amplitude [file join $directory $level detect.dat] \
+                                   $start $periods]
     }
     lassign [cacsync::last_period_iq $zero $start $periods] i q
     list compression_pct [cacsync::compression_pct $amplitude(fs) $amplitude(lo)] \

@@ -232,16 +232,21 @@ test tones-4 {a missing run with no input fails} -setup {
     removeDirectory tones_no_zero
 } -result {1 {tones.tcl: no such file: *zero/detect.dat}} -match glob
 
+# The levels are read as they are: an offset in every run stays in the figure.
+proc write_level {directory run amplitude phase} {
+    write_iq [run_file $directory $run] [expr {$amplitude * cos($phase)}] [expr {$amplitude * sin($phase)}]
+}
+
 test linearity-1 {full scale 2% short of ten times the low level, signed as a loss} -setup {
     set directory [makeDirectory linearity]
 } -body {
-    write_run $directory zero 0.0 0.0
-    write_polar $directory fs 0.98 0.5
-    write_polar $directory lo 0.1 0.5
+    write_iq [run_file $directory zero] 0.0 0.0
+    write_level $directory fs 0.98 0.5
+    write_level $directory lo 0.1 0.5
     lassign [run_script linearity.tcl $directory 20e-6 4] code output
     list $code [near [dict get [figures $output] compression_pct] 2.0 1e-4] \
         [near [dict get [figures $output] level_change_pct] -2.0 1e-4] \
-        [near [dict get [figures $output] offset_mv] [expr {1e3 * hypot(0.3, -0.2)}] 1e-3]
+        [near [dict get [figures $output] offset_mv] 0.0 1e-6]
 } -cleanup {
     removeDirectory linearity
 } -result {0 1 1 1}
@@ -249,8 +254,8 @@ test linearity-1 {full scale 2% short of ten times the low level, signed as a lo
 test linearity-3 {the offset is the run with no input, over its last LO period} -setup {
     set directory [makeDirectory linearity_offset]
 } -body {
-    write_polar $directory fs 1.0 0.5
-    write_polar $directory lo 0.1 0.5
+    write_level $directory fs 1.0 0.5
+    write_level $directory lo 0.1 0.5
     # zero reads -0.01, 0.02 from 20 to 60 us and 0.01, -0.02 after: the last period of
     # four from 20 us (50 to 60 us) is the first
     write_iq [run_file $directory zero] -0.01 0.02
@@ -260,12 +265,26 @@ test linearity-3 {the offset is the run with no input, over its last LO period} 
     removeDirectory linearity_offset
 } -result {0 1}
 
+test linearity-5 {an offset in both levels is not subtracted} -setup {
+    set directory [makeDirectory linearity_raw]
+} -body {
+    # 1 mV on I in every run: 1.001 against ten times 0.101 reads 0.8911% low
+    write_iq [run_file $directory zero] 0.001 0.0
+    write_iq [run_file $directory fs] 1.001 0.0
+    write_iq [run_file $directory lo] 0.101 0.0
+    lassign [run_script linearity.tcl $directory 20e-6 4] code output
+    list $code [near [dict get [figures $output] compression_pct] [expr {100.0 * (1.0 - 1.001 / 1.01)}] 1e-4] \
+        [near [dict get [figures $output] offset_mv] 1.0 1e-3]
+} -cleanup {
+    removeDirectory linearity_raw
+} -result {0 1 1}
+
 test linearity-2 {expansion reads as a positive percentage too, and keeps its sign} -setup {
     set directory [makeDirectory linearity_up]
 } -body {
-    write_run $directory zero 0.0 0.0
-    write_polar $directory fs 1.03 0.5
-    write_polar $directory lo 0.1 0.5
+    write_iq [run_file $directory zero] 0.0 0.0
+    write_level $directory fs 1.03 0.5
+    write_level $directory lo 0.1 0.5
     lassign [run_script linearity.tcl $directory 20e-6 4] code output
     list $code [near [dict get [figures $output] compression_pct] 3.0 1e-4] \
         [near [dict get [figures $output] level_change_pct] 3.0 1e-4]
@@ -276,8 +295,8 @@ test linearity-2 {expansion reads as a positive percentage too, and keeps its si
 test linearity-4 {a missing run with no input fails} -setup {
     set directory [makeDirectory linearity_no_zero]
 } -body {
-    write_polar $directory fs 1.0 0.5
-    write_polar $directory lo 0.1 0.5
+    write_level $directory fs 1.0 0.5
+    write_level $directory lo 0.1 0.5
     run_script linearity.tcl $directory 20e-6 4
 } -cleanup {
     removeDirectory linearity_no_zero
@@ -293,6 +312,33 @@ proc geometric {final first ratio count} {
     }
     return $means
 }
+
+# "t I t Q" on a 50 ns grid, each LO period from 20 us flat at the next of IS and QS; a
+# period's mean takes a little of the next value, so give one value more than is read
+proc write_periods {name is qs} {
+    set rows {}
+    for {set k 0} {$k <= 200 * [llength $is] + 400} {incr k} {
+        set t [expr {$k * 50e-9}]
+        set period [expr {min(max(0, $k - 400) / 200, [llength $is] - 1)}]
+        lappend rows [list $t [lindex $is $period] $t [lindex $qs $period]]
+    }
+    return [write_rows [file join $::work $name] $rows]
+}
+
+test settled-12 {the amplitude settles as one series where Q alone does not} -body {
+    # I 0.1 V through the integrator's decay; Q an offset of 1 mV that builds up at 0.45 a
+    # period, as a run read with its offset does
+    set is [geometric 0.1 0.067 0.285 4]
+    set qs [lmap k {0 1 2 3} {expr {-1e-3 * (1.0 - pow(0.45, $k + 1))}}]
+    set path [write_periods amplitude.dat $is $qs]
+    list [catch {cacsync::settled_iq $path 20e-6 3}] \
+        [near [cacsync::settled_amplitude $path 20e-6 3] [expr {hypot(0.1, 1e-3)}] 2e-6]
+} -result {1 1}
+
+test settled-13 {an amplitude that grows period by period fails} -body {
+    set path [write_periods growing.dat [geometric 1.0 0.9 1.2 4] {0.0 0.0 0.0 0.0}]
+    cacsync::settled_amplitude $path 20e-6 3
+} -returnCodes error -result {measure_work amplitude: does not settle as one decay (step ratio 1.2, expected 0.24 to 0.33)}
 
 test settled-1 {a one-pole decay gives its final value from three periods} -body {
     near [cacsync::settled x [geometric 1.0583 0.47 0.285 3]] 1.0583 1e-12

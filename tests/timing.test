@@ -24,7 +24,7 @@ namespace eval timing {
         signoff/cacsync.toml {tones supply model}
         signoff/detector_benches.toml {detect linearity}
         signoff/block_benches.toml {ota_settle}
-        benches/characterisation.toml {input_high input_low}
+        benches/characterisation.toml {input_high input_low linearity_high linearity_low}
         benches/crossings.toml {}
         benches/convergence.toml {detect_tight tones_tight linearity_tight supply_tight}
         benches/level.toml {linearity_converged linearity_converged_chgtol}
@@ -474,10 +474,10 @@ proc timing::disagreements {root} {
     foreach match [find_all $text $pattern $path "the settling window"] {
         check_settle_window $root $path {*}$match
     }
-    set pattern {settled_iq (?:\[[^\]]*\]|\S+) ([0-9.eE+-]+) (\d+)}
+    set pattern {(settled_iq|settled_amplitude) (?:\[[^\]]*\]|\S+) ([0-9.eE+-]+) (\d+)}
     foreach match [find_all $text $pattern $path "a detector window"] {
-        lassign $match start periods
-        check_window $root $path settled_iq [decimal $start $path] $periods grid \
+        lassign $match reader start periods
+        check_window $root $path $reader [decimal $start $path] $periods grid \
             [list longest $longest]
     }
     return $problems
@@ -553,14 +553,14 @@ test timing-4 {a deck whose reset tick is not a number fails} -body {
 
 # the project
 
-# 124 comparisons: the windows of every configuration's command lines (each start, its end
+# 132 comparisons: the windows of every configuration's command lines (each start, its end
 # against every run it reads, the model's record length and the settling window), the
 # Makefile and the startup deck, the testbenches and the flow, the block and sequencer decks
 # and the scripts.
 
 test timing-5 {every copy in the project agrees with the deck} -body {
     list [timing::disagreements $root] $timing::compared
-} -result {{} 124}
+} -result {{} 132}
 
 # disagreeing copies
 
@@ -616,7 +616,7 @@ test timing-17 {the settling window of the model's parameters} -body {
 
 test timing-18 {a deck with another reset tick disagrees with every copy of it} -body {
     timing::changed deck benches/detector.inc {nrst=26} {nrst=27}
-} -result {{signoff/cacsync.toml, bench tones: tones.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/cacsync.toml, bench model: model.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench detect: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench linearity: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench input_high: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench input_low: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench detect_tight: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench tones_tight: tones.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench linearity_tight: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/level.toml, bench linearity_converged: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/level.toml, bench linearity_converged_chgtol: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_0: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_22: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_45: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_67: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_90: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench linearity_ideal_cd: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {Makefile, clock_detect.txt: the RST_N release tick is 26, expected 27} {tb/cacsync_model_tb.sv: NRST is 26, expected 27} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks}}
+} -result {{signoff/cacsync.toml, bench tones: tones.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/cacsync.toml, bench model: model.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench detect: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {signoff/detector_benches.toml, bench linearity: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench input_high: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench input_low: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench linearity_high: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/characterisation.toml, bench linearity_low: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench detect_tight: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench tones_tight: tones.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/convergence.toml, bench linearity_tight: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/level.toml, bench linearity_converged: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/level.toml, bench linearity_converged_chgtol: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90_coarse: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_0_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_22_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_45_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_67_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/theta.toml, bench theta_90_half: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_0: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_22: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_45: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_67: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench ideal_cd_90: detect.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {benches/ideal_cd.toml, bench linearity_ideal_cd: linearity.tcl window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {Makefile, clock_detect.txt: the RST_N release tick is 26, expected 27} {tb/cacsync_model_tb.sv: NRST is 26, expected 27} {scripts/datasheet_plots.tcl: settled_iq window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {scripts/datasheet_plots.tcl: settled_amplitude window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks} {scripts/datasheet_plots.tcl: settled_amplitude window starts at 5.6640625e-06, which is not t0 (3.2421875e-06) plus whole sample clocks}}
 
 # copies that cannot be checked
 
