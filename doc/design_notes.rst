@@ -93,12 +93,13 @@ supply benches use them (27 clocks). Linearity keeps four periods from t0 (33 cl
 because its 0.2 Vpp response is only 0.1 V. A few uV of difference between runs then move
 compression by 0.005%, and three periods read it 0.073% at tt against 0.063% from four.
 
-Each response of tones and linearity is read less one run with no input, in place of an
-inverted pair, which drops the detector's offset and its start from reset. The tones bench
-makes four runs (100, 300 and 500 kHz and none) instead of five, and linearity three instead
-of four. The part of the response that is even in the input, which a pair would also have
-removed, was 12 uV at full scale and at most 5 uV for the harmonics at tt. That is 0.0005%
-on compression and 0.04 dB on a rejection figure.
+Each response of tones is read less one run with no input, in place of an inverted pair,
+which drops the detector's offset and its start from reset, so the bench makes four runs
+(100, 300 and 500 kHz and none) instead of five. The part of the response that is even in
+the input, which a pair would also have removed, was 12 uV at full scale and at most 5 uV for
+the harmonics at tt, 0.04 dB on a rejection figure. Linearity reads its two levels as they
+are, offset included, because the offset is a digital correction, and its run with no input
+gives only the offset figure (Offset from the input common mode).
 
 The same circuit at tt, before and after the cut (runs of ``scripts/simulate.tcl`` with the tt
 header of ``signoff sim``, at ab31611 before the cut and on the working tree of this change
@@ -345,6 +346,18 @@ resolved on the DVDD ramp. The startup deck now puts 1 Tohm from every node to g
 through (output common-mode error 0.21 mV, peak INP-to-INN current 0.37 uA) at the same
 5 ns step limit.
 
+With the mirrored bus channel of mixer_core (Offset from the input common mode) the CI run of
+b0af09f stopped the startup run at tt with both supplies together at 31.914 us, the first
+switching edge out of reset, with five time-reversal lines from the Icarus shim and then
+"timestep too small" at node vdd. The step limit had been lifted 0.66 us earlier, one sample
+clock after the last ramp. ngspice rejected a long step across the edge after d_cosim had
+already advanced the sequencer, and d_cosim cannot take that back. The same edge had printed
+reversal lines in four of the nine runs before. The deck now holds the 5 ns limit through
+the first sample clock out of reset as well. All nine runs then went through with no
+reversal line (``signoff sim signoff/cacsync.toml startup`` on the deck of the next commit
+after b0af09f), the failing run in 240 s of CPU, and the output common-mode error and peak
+INP-to-INN current read 0.97 mV and 0.38 uA at worst.
+
 Deck expansion and kit paths
 ----------------------------
 
@@ -548,35 +561,94 @@ Mismatch and input common mode
 ------------------------------
 
 ``make mismatch`` runs detect and linearity at five fixed seeds at tt (kit MOS, resistor and
-capacitor mismatch), and ``make input-range`` runs detect at tt and ss with the source's
-common mode 0.25 V above and below the VCM pin. Both were run at 8ad7de3 (schematics,
-mixer_core extracted, 33-clock records with the settled reading). Every run settled as one
-decay, the mismatch samples included.
+capacitor mismatch), and ``make input-range`` runs detect and linearity at tt, ss and ff with
+the source's common mode 0.25 V above and below the VCM pin. Both ran at b0af09f
+(schematics, mixer_core extracted, 27-clock records with the settled reading), and every run
+settled as one decay. Compression is read as the linearity bench reads it, with each level's
+offset in the figure, and the offset is the run with no input over its last LO period, as a
+magnitude of I and Q.
 
 ======== ============ =========== ==========
 Sample   Vector error Compression Offset
 ======== ============ =========== ==========
-1        0.436%       0.057%      1.59 mV
-2        0.478%       0.069%      1.60 mV
-3        0.481%       0.063%      1.64 mV
-4        0.567%       0.068%      2.42 mV
-5        0.298%       0.068%      1.31 mV
+1        0.481%       1.487%      1.82 mV
+2        0.535%       1.477%      2.12 mV
+3        0.516%       0.596%      1.91 mV
+4        0.662%       1.623%      3.28 mV
+5        0.384%       0.785%      1.47 mV
 ======== ============ =========== ==========
 
-The offset is the mean of the two low-level runs of the linearity bench over their last LO
-period, as a magnitude of I and Q. The nominal circuit has 0.05 mV. The first run, at
-9b14d8f with the old windows, gave 0.305% to 0.578%, 0.053% to 0.059% and 1.32 to 2.41 mV.
+Under mismatch the compression row fails in every sample. Each sample's offset of 1.5 to
+3.3 mV is about 1.5 to 3% of the 0.2 Vpp response, and the figure moves by that share of
+it which lies along the response. It stays in signoff/pending as compression_mismatch. The
+nominal circuit's offset at VCM is under 0.1 mV. Until b0af09f the linearity bench
+subtracted the run with no input, and the same samples then read 0.06 to 0.07% (at 8ad7de3).
 
-================== ============ ============
-Source common mode Vector error Vector error
-                   at tt        at ss
-================== ============ ============
-VCM + 0.25 V       0.480%       0.544%
-VCM − 0.25 V       0.183%       0.280%
-================== ============ ============
+================== ============ =========== ============ ============
+Source common mode Corner       Vector      Compression  Offset
+                                error
+================== ============ =========== ============ ============
+VCM + 0.25 V       tt           0.383%      0.032%       0.110 mV
+VCM + 0.25 V       ss           0.454%      0.086%       0.112 mV
+VCM + 0.25 V       ff           0.278%      0.044%       0.106 mV
+VCM − 0.25 V       tt           0.306%      0.048%       0.002 mV
+VCM − 0.25 V       ss           0.395%      0.006%       0.007 mV
+VCM − 0.25 V       ff           0.213%      0.018%       0.009 mV
+================== ============ =========== ============ ============
 
-Against 0.31% at VCM (tt), the function rows hold across VCM ± 0.25 V. A wider range has not
-been simulated.
+The function and compression rows hold across VCM ± 0.25 V at every corner, with the worst
+compression 0.086% at ss and VCM + 0.25 V. A wider range has not been simulated. The 0.11 mV
+left at VCM + 0.25 V, against under 0.01 mV at VCM − 0.25 V, has not been traced.
+
+Offset from the input common mode
+---------------------------------
+
+With the source common mode 0.25 V off VCM the detector first read 1.1 to 1.5 mV of offset,
+and compression read with it missed 0.2% by more than three times. The linearity bench ran
+only at VCM and subtracted its run with no input from each level, which is an offset
+correction, so it never saw this. The input-range runs read only the vector error, whose
+asymmetry (0.50% at VCM + 0.25 V against 0.19% at VCM − 0.25 V, tt) was this offset.
+
+The cause was the order of mixer_core's right-hand bus channel (TOP1P, TOP2P, TOP1N, TOP2N,
+SUMP, VCMI, SUMN). TOP2P ran between TOP1P and TOP1N, while TOP2N had TOP1N on one side and
+SUMP on the other, so the two sides of each bank saw the other bank's plate buses unequally.
+One bank's plates take a common-mode step that follows the input's distance from VCM while
+the other bank sits on the summing nodes, and the imbalance turned that step into
+differential charge of one sign in every slot.
+
+The channel is now a mirror about VCMI between two grounded shields (SHIELDW, TOP1P, TOP2P,
+SUMP, VCMI, SUMN, TOP2N, TOP1N, SHIELDE, then the phase buses). The four plate buses run over
+one span and VCMI covers both summing buses, so mirrored pairs run side by side over equal
+lengths. The shields are tied to the ring's ground line, and the east one keeps the phase
+buses from the group.
+
+============================== ============ =============
+Extracted coupling (fF)        Before       After
+============================== ============ =============
+TOP1P–TOP2P / TOP1N–TOP2N      6.88 / 5.23  10.74 / 10.55
+TOP1P–TOP2N / TOP1N–TOP2P      1.24 / 5.93  1.23 / 1.20
+SUMP–TOP2N / SUMN–TOP2P        0.79 / 0.00  0.04 / 0.00
+T1–SUMP / T1–SUMN              0.07 / 0.64  0.06 / 0.05
+TOP1P–VSS / TOP1N–VSS          21.7 / 20.6  27.8 / 28.2
+============================== ============ =============
+
+====== ============================ ============================
+Corner Compression at VCM + 0.25 V  Compression at VCM − 0.25 V
+       before / after (offset)      before / after (offset)
+====== ============================ ============================
+tt     0.770% / 0.032% (0.11 mV)    0.804% / 0.048% (0.002 mV)
+ss     0.813% / 0.086% (0.11 mV)    0.658% / 0.006% (0.007 mV)
+ff     0.795% / 0.044% (0.11 mV)    0.904% / 0.018% (0.009 mV)
+====== ============================ ============================
+
+Both columns are ``make input-range`` with the scripts of b0af09f, before on the earlier
+layout and after on the mirrored one. The first reading settled I and Q apart and failed at
+ss, VCM + 0.25 V, on the 0.2 Vpp run's Q. At θ = 0 that channel carries little more than the
+offset, which builds up from reset at about 0.45 a period against the integrator's 0.285.
+The linearity script now settles ``|I + jQ|`` period by period, which Q moves only in the second
+order, and the before column is those records read again that way. The first layout change
+met every row, and charge_ratio went from −432, −322 and −510 ppm to −317, −225 and −371 ppm
+at tt, ss and ff (``signoff run signoff/mixer_core.toml``). DRC and LVS stayed clean.
 
 Start-up figure taken for a missing prefix
 ------------------------------------------
@@ -1130,8 +1202,9 @@ Level dependence at every corner
 
 The model's level dependence is set beside the circuit's at every corner at θ = 0, where the
 linearity bench reads it: the change of gain from ten times the 0.2 Vpp response to the 2 Vpp
-response, each less the run with no input, three LO periods from t0 + 2 clocks. Positive is
-expansion. ``scripts/linearity.tcl`` prints it with its sign as level_change_pct beside the
+response, three LO periods from t0 + 2 clocks. Positive is expansion. The figures of this
+section were read with each level less the run with no input, as the bench read them until
+b0af09f. At VCM that run's offset is below 0.1 mV. ``scripts/linearity.tcl`` prints it with its sign as level_change_pct beside the
 row's compression_pct (its absolute value) since 44e7da8, and ``scripts/model.tcl`` prints the
 model's the same way. ``make level-dependence`` runs the bench's three runs at reltol 1e-5
 (``benches/level.toml``).
