@@ -243,7 +243,7 @@ test linearity-1 {full scale 2% short of ten times the low level, signed as a lo
     write_iq [run_file $directory zero] 0.0 0.0
     write_level $directory fs 0.98 0.5
     write_level $directory lo 0.1 0.5
-    lassign [run_script linearity.tcl $directory 20e-6 4] code output
+    lassign [run_script linearity.tcl $directory 20e-6 4 -offset] code output
     list $code [near [dict get [figures $output] compression_pct] 2.0 1e-4] \
         [near [dict get [figures $output] level_change_pct] -2.0 1e-4] \
         [near [dict get [figures $output] offset_mv] 0.0 1e-6]
@@ -259,7 +259,7 @@ test linearity-3 {the offset is the run with no input, over its last LO period} 
     # zero reads -0.01, 0.02 from 20 to 60 us and 0.01, -0.02 after: the last period of
     # four from 20 us (50 to 60 us) is the first
     write_iq [run_file $directory zero] -0.01 0.02
-    lassign [run_script linearity.tcl $directory 20e-6 4] code output
+    lassign [run_script linearity.tcl $directory 20e-6 4 -offset] code output
     list $code [near [dict get [figures $output] offset_mv] [expr {1e3 * hypot(0.01, 0.02)}] 1e-3]
 } -cleanup {
     removeDirectory linearity_offset
@@ -272,7 +272,7 @@ test linearity-5 {an offset in both levels is not subtracted} -setup {
     write_iq [run_file $directory zero] 0.001 0.0
     write_iq [run_file $directory fs] 1.001 0.0
     write_iq [run_file $directory lo] 0.101 0.0
-    lassign [run_script linearity.tcl $directory 20e-6 4] code output
+    lassign [run_script linearity.tcl $directory 20e-6 4 -offset] code output
     list $code [near [dict get [figures $output] compression_pct] [expr {100.0 * (1.0 - 1.001 / 1.01)}] 1e-4] \
         [near [dict get [figures $output] offset_mv] 1.0 1e-3]
 } -cleanup {
@@ -292,15 +292,35 @@ test linearity-2 {expansion reads as a positive percentage too, and keeps its si
     removeDirectory linearity_up
 } -result {0 1 1}
 
-test linearity-4 {a missing run with no input fails} -setup {
+test linearity-4 {with -offset a missing run with no input fails} -setup {
     set directory [makeDirectory linearity_no_zero]
 } -body {
     write_level $directory fs 1.0 0.5
     write_level $directory lo 0.1 0.5
-    run_script linearity.tcl $directory 20e-6 4
+    run_script linearity.tcl $directory 20e-6 4 -offset
 } -cleanup {
     removeDirectory linearity_no_zero
 } -result {1 {linearity.tcl: no such file: *zero/detect.dat}} -match glob
+
+test linearity-6 {without -offset only the two levels are read} -setup {
+    set directory [makeDirectory linearity_levels]
+} -body {
+    write_level $directory fs 0.99 0.5
+    write_level $directory lo 0.1 0.5
+    lassign [run_script linearity.tcl $directory 20e-6 4] code output
+    list $code [dict keys [figures $output]] \
+        [near [dict get [figures $output] compression_pct] 1.0 1e-4]
+} -cleanup {
+    removeDirectory linearity_levels
+} -result {0 {compression_pct level_change_pct} 1}
+
+test linearity-7 {a stray argument fails} -setup {
+    set directory [makeDirectory linearity_stray]
+} -body {
+    run_script linearity.tcl $directory 20e-6 4 offset
+} -cleanup {
+    removeDirectory linearity_stray
+} -result {1 {linearity.tcl: usage: linearity.tcl DIR T_START PERIODS [-offset]}}
 
 # settled value
 

@@ -553,14 +553,14 @@ test timing-4 {a deck whose reset tick is not a number fails} -body {
 
 # the project
 
-# 132 comparisons: the windows of every configuration's command lines (each start, its end
+# 131 comparisons: the windows of every configuration's command lines (each start, its end
 # against every run it reads, the model's record length and the settling window), the
 # Makefile and the startup deck, the testbenches and the flow, the block and sequencer decks
 # and the scripts.
 
 test timing-5 {every copy in the project agrees with the deck} -body {
     list [timing::disagreements $root] $timing::compared
-} -result {{} 132}
+} -result {{} 131}
 
 # disagreeing copies
 
