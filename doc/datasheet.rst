@@ -7,7 +7,7 @@ supply. It turns the electrode voltage into I and Q outputs, each the input's co
 phase and in quadrature with a 100 kHz LO, low-passed by a 20 kHz pole. Each channel samples
 the input eight times per LO period and weights the samples by cos(2πk/8) with ping-pong
 banks of 17 and 12 unit MIM capacitors, so the LO is a sampled sinusoid and the input's third
-and fifth harmonics are rejected by about 60 dB, where a square-wave chopper passes them at
+and fifth harmonics are rejected by about 57 dB, where a square-wave chopper passes them at
 −9.5 and −14 dB.
 
 For an input A·cos(2π·100 kHz·(t − t0) + θ), with A the differential peak and t0 the slot-0
@@ -51,7 +51,8 @@ VDD                             3.0 to 3.6 V
 DVDD                            1.08 to 1.32 V, in any order with VDD at power-up
 Temperature                     −20 to 85 C
 IREF                            10 uA
-Input common mode               VCM ± 0.25 V
+Input common mode               VCM ± 0.25 V; at either end compression is at most
+                                0.086% (``make input-range`` at b0af09f)
 Input source                    1 kohm per leg, as simulated
 Output load                     1 pF per output pin
 Full scale                      2 Vpp differential
@@ -80,7 +81,7 @@ Reading the output
 Each output is a staircase that steps once per sample clock around its mean, because every
 slot adds a weighted sample and damps the integrator. At full scale and 30 degrees the steps
 reach ±0.117 V around the mean on either channel, read at tick 7.5 of each slot, past the
-spikes (model at tt, from ``make datasheet-plots`` at 8971852). The output must therefore be
+spikes (model at tt, from ``make datasheet-plots`` at b0af09f). The output must therefore be
 read as its average over whole LO periods (10 us), or through a filter whose response has
 nulls at 100 kHz and its multiples. Each dump also puts a spike on the output while the OTA
 settles: the output first moves against the step, by about half of it, and recovers within
@@ -94,7 +95,7 @@ line at each step of the plot.
 Results
 -------
 
-Every figure below comes from the CI run of a118c88 (``signoff run`` on both configurations)
+Every figure below comes from the CI run of 405f5a6 (``signoff run`` on both configurations)
 and is the worst over the corners tt (3.3 V, 27 C), ss (3.0 V, −20 C) and ff (3.6 V, 85 C),
 with DVDD at 1.2, 1.08 and 1.32 V, and over five mismatch samples where the row has them.
 "Schematic" means the xschem cells with estimated wire loads and mixer_core as its extracted
@@ -107,16 +108,18 @@ The model carries, from those block runs: the banks' packets into the integrator
 the OTA's gain against its output swing, its settling constant and slew, the sampling
 aperture of each bank, the noise, and the area of the spike that every dump puts on the
 output while the OTA settles (linear and cubic in the dump's step, about 0.19% of gain over
-an LO period, model bench at 13f3735). It leaves out three things (design notes, The dump's spike, Level dependence
-at every corner and Beat on the transistors). The first is the input-free steps of the switch
-edges, which cancel over an LO period. The second is a gain that falls with the square of the
-other channel's output: it sets the transistors' beat third harmonic, −86.1 dBc at tt from
-880-clock runs at reltol 1e-4 (``make transistor-beat`` at 4a144e0) against the model's
-−104.05 dBc (CI run of a118c88), both well inside the row's −60 dBc. The third is the
-expansion of 0.024% at ss (CI run of a118c88), which is the integrator's Cd output-side
-switches' (runs with those switches ideal, ``make level-ideal-cd`` at 4a8bee8). The model's beat_h3 and dynamic
-range rows below are therefore the model's, and the transistor beat stands beside them only
-at tt.
+an LO period, model bench at 13f3735). It leaves out four things (design notes, The dump's
+spike, Level dependence at every corner and Beat on the transistors). The first is the
+input-free steps of the switch edges, which cancel over an LO period. The second is a gain
+that falls with the square of the other channel's output: it sets the transistors' beat
+third harmonic, −86.1 dBc at tt from 880-clock runs at reltol 1e-4 (``make
+transistor-beat`` at 4a144e0) against the model's −104.19 dBc (CI run of 405f5a6), both
+well inside the row's −60 dBc. The third is the detector's offset, 0.05 to 0.06 mV at VCM
+(CI run of b0af09f, the last with a run with no input). The fourth is the expansion at ss,
++0.038% with the offset in it (CI run of 405f5a6) and +0.024% from the records of b0af09f
+less that run, which is the integrator's Cd output-side switches' (runs with those switches
+ideal, ``make level-ideal-cd`` at 4a8bee8). The model's beat_h3 and dynamic range rows below
+are therefore the model's, and the transistor beat stands beside them only at tt.
 
 .. list-table::
    :header-rows: 1
@@ -129,42 +132,49 @@ at tt.
      - Source
    * - I/Q vector error, full scale, 30°, tt
      - ≤ 1%
-     - 0.323%
+     - 0.328%
      - tt
      - schematic, mixer_core extracted
    * - I/Q vector error, every corner
      - ≤ 2%
-     - 0.412%
+     - 0.407%
      - ss
      - schematic, mixer_core extracted
    * - 300 kHz rejection
      - ≥ 40 dB
-     - 59.5 dB
-     - tt
+     - 56.9 dB
+     - ff
      - schematic, mixer_core extracted
    * - 500 kHz rejection
      - ≥ 40 dB
-     - 58.1 dB
+     - 56.6 dB
      - ff
      - schematic, mixer_core extracted
    * - 300 kHz rejection, five mismatch samples
      - ≥ 40 dB
-     - 57.7 dB
+     - 55.1 dB
      - tt, sample 1
      - schematic, mixer_core extracted
    * - 500 kHz rejection, five mismatch samples
      - ≥ 40 dB
-     - 57.9 dB
-     - tt, sample 1
+     - 56.3 dB
+     - tt, sample 4
      - schematic, mixer_core extracted
-   * - compression, 2 Vpp against 0.2 Vpp, θ = 0
+   * - compression, 2 Vpp against 0.2 Vpp, θ = 0, offset included (at VCM ± 0.25 V:
+       0.086% at ss and VCM + 0.25 V, ``make input-range`` at b0af09f, outside CI)
      - ≤ 0.2%
-     - 0.024%
+     - 0.038%
      - ss
      - schematic, mixer_core extracted
+   * - compression, five mismatch samples (outside CI); fails, because each sample's offset
+       of 1.5 to 3.3 mV is in the figure
+     - ≤ 0.2%
+     - 1.62%
+     - tt, sample 4
+     - schematic, mixer_core extracted (``make mismatch`` at b0af09f)
    * - OTA settling to 0.05%
      - ≤ 500 ns
-     - 119 ns
+     - 118 ns
      - ff
      - schematic, mixer_core extracted
    * - differential loop phase margin
@@ -189,17 +199,17 @@ at tt.
      - schematic, mixer_core extracted
    * - output common-mode error 64 clocks after start-up, three ramp orders
      - ≤ 50 mV
-     - 0.92 mV
+     - 0.97 mV
      - tt, DVDD late
      - schematic, mixer_core extracted
    * - third harmonic of the 1 kHz beat, full-scale 101 kHz input
      - ≤ −60 dBc
-     - −103.9 dBc
+     - −104.0 dBc
      - ff
      - model (transistors at tt: −86.1 dBc, ``make transistor-beat`` at 4a144e0, outside CI)
    * - beat's third harmonic, stretch (gates nothing)
      - ≤ −72 dBc
-     - −103.9 dBc
+     - −104.0 dBc
      - ff
      - model
    * - dynamic range in a 1 kHz band, stretch (gates nothing)
@@ -209,7 +219,7 @@ at tt.
      - model
    * - model against transistors, full-scale amplitude
      - ≤ 0.3%
-     - 0.041%
+     - 0.077%
      - ss
      - model and schematic, mixer_core extracted
    * - sequencer testbench failures
@@ -244,7 +254,7 @@ at tt.
      - routed sequencer
    * - C2/C1 charge ratio against 12/17 (mixer_core configuration)
      - ±2000 ppm
-     - −510 ppm
+     - −371 ppm
      - ff
      - extracted layout
    * - mixer_core DRC (kit's KLayout deck) and LVS
@@ -254,7 +264,7 @@ at tt.
      - extracted layout
    * - peak INP-to-INN current during start-up (own row)
      - ≤ 5 µA
-     - 0.37 µA
+     - 0.38 µA
      - ff, DVDD late
      - schematic, mixer_core extracted
    * - CLK edge to top-plate opening (own row)
@@ -269,19 +279,19 @@ at tt.
      - schematic, mixer_core extracted as load
    * - C2 against C1 top-plate driver skew (own row)
      - ±0.4 ns
-     - −7 ps
+     - −8 ps
      - ss
      - schematic, mixer_core extracted as load
 
 Main curves
 -----------
 
-The curves come from ``make datasheet-plots`` at 8971852, which runs the model, tones and
+The curves come from ``make datasheet-plots`` at b0af09f, which runs the model, tones and
 linearity benches at tt and draws them with ``scripts/datasheet_plots.tcl``.
 
 Detected amplitude against input frequency, relative to that at 100 kHz, from the model at
 each 5 kHz step and from the transistors at 100, 300 and 500 kHz (tones bench). The sampled
-LO has no lines at 300 and 500 kHz, so the third and fifth harmonics fall about 60 dB below
+LO has no lines at 300 and 500 kHz, so the third and fifth harmonics fall about 57 dB below
 the fundamental. The seventh and ninth harmonics (700 and 900 kHz) alias onto the
 fundamental at full gain, so the front end's anti-alias filter must remove them.
 
@@ -290,13 +300,12 @@ fundamental at full gain, so the front end's anti-alias filter must remove them.
 
 Gain against that at 0.1 V, with θ = 0. The model's curve comes from model runs at each
 amplitude, so it holds the OTA's gain against its swing and the dump spike's cubic term. The
-transistor point is the linearity bench's 2 Vpp against 0.2 Vpp at reltol 1e-4 (at
-8971852). At tt the transistors' figure moves between −0.005% and +0.005% with the solver's
-tolerance (the linearity bench and ``make level-dependence`` at 8971852) and the model's
-−0.002% lies inside that spread. At ss the transistors expand by 0.020 to 0.024% at every
-tolerance and the model does not; with the integrator's Cd output-side switches ideal they
-compress by 0.032% there (``make level-ideal-cd`` at 4a8bee8), so the expansion is those
-switches' (design notes, Level dependence at every corner).
+transistor point is the linearity bench's 2 Vpp against 0.2 Vpp at reltol 1e-4, each level
+read with its offset (−0.0017% at b0af09f). At ss the transistors expand by 0.038% in CI
+(0.024% less the run with no input, records of b0af09f) and the model does not; with the integrator's Cd
+output-side switches ideal they compress by 0.032% there (read less the run with no input,
+``make level-ideal-cd`` at 4a8bee8), so the expansion is those switches' (design notes,
+Level dependence at every corner).
 
 .. image:: plots/compression.png
    :alt: gain against input amplitude

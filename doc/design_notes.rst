@@ -98,8 +98,9 @@ which drops the detector's offset and its start from reset, so the bench makes f
 (100, 300 and 500 kHz and none) instead of five. The part of the response that is even in
 the input, which a pair would also have removed, was 12 uV at full scale and at most 5 uV for
 the harmonics at tt, 0.04 dB on a rejection figure. Linearity reads its two levels as they
-are, offset included, because the offset is a digital correction, and its run with no input
-gives only the offset figure (Offset from the input common mode).
+are, offset included, because the offset is a digital correction, so CI makes no run with no
+input for it. The runs of ``make input-range`` make one to print the offset (Offset from the
+input common mode).
 
 The same circuit at tt, before and after the cut (runs of ``scripts/simulate.tcl`` with the tt
 header of ``signoff sim``, at ab31611 before the cut and on the working tree of this change
@@ -354,8 +355,8 @@ clock after the last ramp. ngspice rejected a long step across the edge after d_
 already advanced the sequencer, and d_cosim cannot take that back. The same edge had printed
 reversal lines in four of the nine runs before. The deck now holds the 5 ns limit through
 the first sample clock out of reset as well. All nine runs then went through with no
-reversal line (``signoff sim signoff/cacsync.toml startup`` on the deck of the next commit
-after b0af09f), the failing run in 240 s of CPU, and the output common-mode error and peak
+reversal line (``signoff sim signoff/cacsync.toml startup`` at 0dab026), the failing run in
+240 s of CPU, and the output common-mode error and peak
 INP-to-INN current read 0.97 mV and 0.38 uA at worst.
 
 Deck expansion and kit paths
@@ -564,9 +565,9 @@ Mismatch and input common mode
 capacitor mismatch), and ``make input-range`` runs detect and linearity at tt, ss and ff with
 the source's common mode 0.25 V above and below the VCM pin. Both ran at b0af09f
 (schematics, mixer_core extracted, 27-clock records with the settled reading), and every run
-settled as one decay. Compression is read as the linearity bench reads it, with each level's
-offset in the figure, and the offset is the run with no input over its last LO period, as a
-magnitude of I and Q.
+settled as one decay. Compression is read with each level's offset in the figure, and the
+offset is the mean of the run with no input over its last LO period, as a magnitude of I and
+Q (at b0af09f the linearity bench still made that run; the input-range benches make it).
 
 ======== ============ =========== ==========
 Sample   Vector error Compression Offset
@@ -581,8 +582,9 @@ Sample   Vector error Compression Offset
 Under mismatch the compression row fails in every sample. Each sample's offset of 1.5 to
 3.3 mV is about 1.5 to 3% of the 0.2 Vpp response, and the figure moves by that share of
 it which lies along the response. It stays in signoff/pending as compression_mismatch. The
-nominal circuit's offset at VCM is under 0.1 mV. Until b0af09f the linearity bench
-subtracted the run with no input, and the same samples then read 0.06 to 0.07% (at 8ad7de3).
+nominal circuit's offset at VCM is under 0.1 mV (CI run of b0af09f). Until that commit the
+linearity bench subtracted the run with no input, and the same seeds then read 0.06 to 0.07%
+(at 8ad7de3).
 
 ================== ============ =========== ============ ============
 Source common mode Corner       Vector      Compression  Offset
@@ -649,6 +651,19 @@ The linearity script now settles ``|I + jQ|`` period by period, which Q moves on
 order, and the before column is those records read again that way. The first layout change
 met every row, and charge_ratio went from −432, −322 and −510 ppm to −317, −225 and −371 ppm
 at tt, ss and ff (``signoff run signoff/mixer_core.toml``). DRC and LVS stayed clean.
+
+Other figures moved with the new channel, though every row still holds. Against the CI run
+of a118c88, the CI run of 405f5a6 reads the worst 300 kHz rejection 56.89 dB (was 59.53),
+the worst 500 kHz rejection 56.62 dB (was 58.07), 55.06 and 56.30 dB under mismatch (were
+57.69 and 57.92), and model_agreement 0.054 to 0.077% (was 0.014 to 0.041%).
+None of these moves has been traced to a coupling yet.
+
+With both levels read with their offset, the linearity bench's run with no input fed only
+the offset figure, which no row reads. The CI run of 2be4fe1, which still made it, took
+30 min 10 s and 152.7 min of CPU, over the budget of 150 min. CI now makes no such run (the
+outside-CI configurations keep it and print the offset with ``-offset``), and the CI run of
+405f5a6 took 30 min 23 s and 146.9 min. Its figures equal those of the CI run of b0af09f, except
+the start-up rows, which that run did not complete at tt.
 
 Start-up figure taken for a missing prefix
 ------------------------------------------
@@ -1204,7 +1219,7 @@ The model's level dependence is set beside the circuit's at every corner at θ =
 linearity bench reads it: the change of gain from ten times the 0.2 Vpp response to the 2 Vpp
 response, three LO periods from t0 + 2 clocks. Positive is expansion. The figures of this
 section were read with each level less the run with no input, as the bench read them until
-b0af09f. At VCM that run's offset is below 0.1 mV. ``scripts/linearity.tcl`` prints it with its sign as level_change_pct beside the
+b0af09f, whose CI run reads that run's offset below 0.1 mV at VCM. ``scripts/linearity.tcl`` prints it with its sign as level_change_pct beside the
 row's compression_pct (its absolute value) since 44e7da8, and ``scripts/model.tcl`` prints the
 model's the same way. ``make level-dependence`` runs the bench's three runs at reltol 1e-5
 (``benches/level.toml``).

@@ -160,7 +160,8 @@ Fourth round: the landed detector read against its model
 With every row met, the landed detector was read against its model by a reviewer with no part
 in it, from the cells' netlists, the extracted mixer_core, the benches, the model and the tt
 detect record, and then from ss and ff records and 81-clock records at tt made with the
-detect bench. U2's repair belongs to the drawing of the channel.
+detect bench. U2's repair belongs to the drawing of the channel. U5 came later, from the
+input's common-mode ends.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +226,9 @@ detect bench. U2's repair belongs to the drawing of the channel.
        transistor-beat`` and ``make theta-sweep`` set the beat on the transistors beside the
        model's: −86.1 dBc (at 4a144e0) against −104.05 dBc at tt (CI run of a118c88), the gap being a gain that falls with the
        square of the other channel's output (design notes, Phase sweep).
+   * - U5
+     - Common mode 0.25 V off VCM: unequal plate-bus coupling, 1.1 to 1.5 mV of offset,
+       compression 0.66 to 0.90%.
+     - high
+     - Right-hand channel mirrored about VCMI between grounded shields.
+     - ``make input-range`` at b0af09f: 0.086% worst.

@@ -12,42 +12,42 @@ SystemVerilog sequencer makes every switch phase from a 12.8 MHz clock.
 ## Results
 
 Every figure comes from one whole CI run (`.ci/run`, which calls `signoff run` on both
-configurations) at commit a118c88, on 8 cores, and is the worst over the corners tt (3.3 V,
+configurations) at commit 405f5a6, on 8 cores, and is the worst over the corners tt (3.3 V,
 27 C), ss (3.0 V, −20 C) and ff (3.6 V, 85 C), and over the five mismatch samples where the
 row has them. Both configurations ended SIGNOFF PASS. The datasheet
 (`doc/datasheet.rst`) gives the same table with the conditions of use and the main curves.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| I/Q vector error, full scale, 30°, tt | ≤ 1% | 0.323% | tt | schematic, mixer_core extracted |
-| I/Q vector error, every corner | ≤ 2% | 0.412% | ss | schematic, mixer_core extracted |
-| 300 kHz rejection | ≥ 40 dB | 59.5 dB | tt | schematic, mixer_core extracted |
-| 500 kHz rejection | ≥ 40 dB | 58.1 dB | ff | schematic, mixer_core extracted |
-| 300 kHz rejection, five mismatch samples | ≥ 40 dB | 57.7 dB | tt, sample 1 | schematic, mixer_core extracted |
-| 500 kHz rejection, five mismatch samples | ≥ 40 dB | 57.9 dB | tt, sample 1 | schematic, mixer_core extracted |
-| compression, 2 Vpp against 0.2 Vpp, θ = 0 | ≤ 0.2% | 0.024% | ss | schematic, mixer_core extracted |
-| OTA settling to 0.05% | ≤ 500 ns | 119 ns | ff | schematic, mixer_core extracted |
+| I/Q vector error, full scale, 30°, tt | ≤ 1% | 0.328% | tt | schematic, mixer_core extracted |
+| I/Q vector error, every corner | ≤ 2% | 0.407% | ss | schematic, mixer_core extracted |
+| 300 kHz rejection | ≥ 40 dB | 56.9 dB | ff | schematic, mixer_core extracted |
+| 500 kHz rejection | ≥ 40 dB | 56.6 dB | ff | schematic, mixer_core extracted |
+| 300 kHz rejection, five mismatch samples | ≥ 40 dB | 55.1 dB | tt, sample 1 | schematic, mixer_core extracted |
+| 500 kHz rejection, five mismatch samples | ≥ 40 dB | 56.3 dB | tt, sample 4 | schematic, mixer_core extracted |
+| compression, 2 Vpp against 0.2 Vpp, θ = 0, offset included | ≤ 0.2% | 0.038% | ss | schematic, mixer_core extracted |
+| OTA settling to 0.05% | ≤ 500 ns | 118 ns | ff | schematic, mixer_core extracted |
 | differential loop phase margin | ≥ 60° | 79.9° | ss | schematic, mixer_core extracted |
 | common-mode loop phase margin | ≥ 60° | 94.8° | ff | schematic, mixer_core extracted |
 | input-referred noise, 0.1 Hz to 1 kHz (estimate from .noise and folded kT/C) | ≤ 40 µV rms | 20.5 µV | ff | schematic, mixer_core extracted |
 | supply current with IREF, 3.3 V, 27 C | ≤ 900 µA | 334 µA | tt | schematic, mixer_core extracted |
-| output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 0.92 mV | tt, DVDD late | schematic, mixer_core extracted |
-| third harmonic of the 1 kHz beat, full-scale 101 kHz input | ≤ −60 dBc | −103.9 dBc | ff | model (transistors at tt: −86.1 dBc, `make transistor-beat` at 4a144e0, outside CI) |
-| beat's third harmonic, stretch (gates nothing) | ≤ −72 dBc | −103.9 dBc | ff | model |
+| output common-mode error 64 clocks after start-up, three ramp orders | ≤ 50 mV | 0.97 mV | tt, DVDD late | schematic, mixer_core extracted |
+| third harmonic of the 1 kHz beat, full-scale 101 kHz input | ≤ −60 dBc | −104.0 dBc | ff | model (transistors at tt: −86.1 dBc, `make transistor-beat` at 4a144e0, outside CI) |
+| beat's third harmonic, stretch (gates nothing) | ≤ −72 dBc | −104.0 dBc | ff | model |
 | dynamic range in a 1 kHz band, stretch (gates nothing) | ≥ 90 dB | 91.3 dB | ff | model |
-| model against transistors, full-scale amplitude | ≤ 0.3% | 0.041% | ss | model and schematic, mixer_core extracted |
+| model against transistors, full-scale amplitude | ≤ 0.3% | 0.077% | ss | model and schematic, mixer_core extracted |
 | sequencer testbench failures | 0 | 0 |  | RTL in Icarus, with the model |
 | sample clocks checked by the testbench | ≥ 256 | 1024 |  | RTL in Icarus |
 | outputs unknown after reset | 0 | 0 |  | RTL in Icarus, 64 resets |
 | route and antenna violations of the sequencer | 0 | 0 |  | stock OpenROAD flow |
 | worst setup slack (recovery included), slow and fast Liberty, 5% derate | ≥ 0 ns | 0.067 ns | slow | routed sequencer |
 | worst hold slack (removal included), slow and fast Liberty, 5% derate | ≥ 0 ns | 0.142 ns | fast | routed sequencer |
-| C2/C1 charge ratio against 12/17 (mixer_core configuration) | ±2000 ppm | −510 ppm | ff | extracted layout |
+| C2/C1 charge ratio against 12/17 (mixer_core configuration) | ±2000 ppm | −371 ppm | ff | extracted layout |
 | mixer_core DRC (kit's KLayout deck) and LVS | clean, match | clean, match |  | extracted layout |
-| peak INP-to-INN current during start-up (own row) | ≤ 5 µA | 0.37 µA | ff, DVDD late | schematic, mixer_core extracted |
+| peak INP-to-INN current during start-up (own row) | ≤ 5 µA | 0.38 µA | ff, DVDD late | schematic, mixer_core extracted |
 | CLK edge to top-plate opening (own row) | ≤ 5 ns | 1.08 ns | ss | schematic, mixer_core extracted |
 | clock-driver slowest edge (own row; crossing row at VDD 3.6 V, DVDD 1.08 V: 1.93 ns) | ≤ 4 ns | 2.11 ns | ss | schematic, mixer_core extracted as load |
-| C2 against C1 top-plate driver skew (own row) | ±0.4 ns | −7 ps | ss | schematic, mixer_core extracted as load |
+| C2 against C1 top-plate driver skew (own row) | ±0.4 ns | −8 ps | ss | schematic, mixer_core extracted as load |
 
 ## How it works
 
@@ -66,9 +66,10 @@ For an input A·cos(2π·100 kHz·(t − t0) + θ), with t0 the slot-0 sampling 
 differential peak, the outputs averaged over whole LO periods are I = G0·A·cos θ and
 Q = G0·A·sin θ, with G0 = (34 + 24√2)/64 = 1.0616. Full scale is 2 Vpp differential.
 INP and INN must be biased within 0.25 V of the detector's own VCM pin (VDD/2), since every
-bank's bottom plates return to VCM in its dump. Across that range the vector error stays
-below 0.6% at tt and ss (design notes, Mismatch and input common mode); a wider range has
-not been simulated.
+bank's bottom plates return to VCM in its dump. At the ends of that range the vector error
+is at most 0.454% and compression at most 0.086% at tt, ss and ff (`make input-range` at
+b0af09f, schematic with mixer_core extracted; design notes, Mismatch and input common mode).
+A wider range has not been simulated.
 RST_N must be released synchronously to CLK (see the sequencer's documentation, Reset and
 start).
 
@@ -80,36 +81,39 @@ contains it. DVDD is 1.2, 1.08 and 1.32 V at the three corners. Every whole-dete
 is 27 clocks, from which the measurement scripts take the settled output
 of the integrator's one decay (design notes, Cost of verification). The model takes its
 parameters from block runs at each corner, including the spike that every dump puts on the
-output while the OTA settles (about 0.19% of gain over a period, model bench at 13f3735) and the banks' packets into
-the integrator, and agrees with the transistors within 0.014 to 0.041% (CI run of
-a118c88). It leaves out the switch edges' input-free steps, a gain that falls with the square
-of the other channel's output, which gives the transistors' beat its third harmonic (−86.1 dBc
-at tt on the transistors, `make transistor-beat` at 4a144e0, against −104.05 dBc from the
-model in the CI run of a118c88; the phase sweep of `make theta-sweep` at 8971852 finds the
-term), and the expansion of 0.024% that the transistors show at ss in the CI run of
-a118c88, which runs with the integrator's Cd output-side switches made ideal (`make
-level-ideal-cd` at 4a8bee8) trace to those switches (design notes,
-The dump's spike, Beat on the transistors, and Level dependence at every corner; pending
-model_level_dependence).
+output while the OTA settles (about 0.19% of gain over a period, model bench at 13f3735) and
+the banks' packets into the integrator, and agrees with the transistors within 0.054 to
+0.077% (CI run of 405f5a6). It leaves out the switch edges' input-free steps, a gain that
+falls with the square of the other channel's output, which gives the transistors' beat its
+third harmonic (−86.1 dBc at tt on the transistors, `make transistor-beat` at 4a144e0,
+against −104.19 dBc from the model in the CI run of 405f5a6; the phase sweep of `make
+theta-sweep` at 8971852 finds the term), the detector's offset, and the expansion that the
+transistors show at ss. In the CI run of 405f5a6 the linearity bench reads +0.038% at ss
+with each level's offset in it, and the records of b0af09f read +0.024% less the run with
+no input, as the bench read them until then; runs with
+the integrator's Cd output-side switches made ideal (`make level-ideal-cd` at 4a8bee8) trace
+the expansion to those switches (design notes, The dump's spike, Beat on the transistors,
+and Level dependence at every corner; pending model_level_dependence).
 
-All 60 whole-detector runs of the CI run of a118c88 (three of them in the model fault) passed
-their switch-sequence check. Four startup runs (tt with both supplies together and with DVDD
-late, ss with VDD late, ff with DVDD late) printed three to five time-reversal lines, all at
-the first CLK edge after reset, which the runner accepts only because their sequence held. The five planted faults were caught:
+All 57 whole-detector runs of the CI run of 405f5a6 (three of them in the model fault) passed
+their switch-sequence check, and none printed a time-reversal line. The five planted faults were caught:
 the OTA tail (ota_settling), the VCM divider (beat_h3, through the model), the sequencer's Q
 offset (logic_bench), and in mixer_core an open C2 top-plate strap (LVS) and a dump switch
 drawn unflipped (charge_ratio). Outside CI, the crossings of the ranges, five mismatch
 samples of the vector error and compression, and a source common mode 0.25 V off VCM are in
-the design notes, with the runs that made them.
+the design notes, with the runs that made them. Under mismatch the compression row fails
+(0.60 to 1.62% at tt, `make mismatch` at b0af09f), because each sample's offset of 1.5 to
+3.3 mV is in the figure.
 
-That CI run took 30 min 10 s of wall time and 145.2 min of CPU (143 min 58 s user and 1 min
-12 s sys) on 8 cores, inside the 150 min budget but short of the 130 min aimed at; identical
-work has read 123 to 150 min on this machine (design notes, Linearity at reltol 1e-4 and the
-tones step limit, Whole CI and Two more cuts). The tones bench's 32 runs and the startup
-bench's nine are most of it. `signoff/pending` holds the plan's
+That CI run took 30 min 23 s of wall time and 146.9 min of CPU (145 min 42 s user and 1 min
+11 s sys) on 8 cores, inside the 150 min budget but short of the 130 min aimed at. The run
+of 2be4fe1, whose linearity bench still made a run with no input at each corner, took
+152.7 min, and identical work has read 123 to 150 min on this machine (design notes,
+Linearity at reltol 1e-4 and the tones step limit, Whole CI and Two more cuts). The tones
+bench's 32 runs and the startup bench's nine are most of it. `signoff/pending` holds the plan's
 budget for a single 81-clock transient, which no bench runs any more, the two blocks not drawn
-yet, one item that signoff's naming of figures keeps open (a shared full-scale run), and the
-model's level dependence at ss and ff.
+yet, one item that signoff's naming of figures keeps open (a shared full-scale run), the
+model's level dependence at ss and ff, and compression under mismatch.
 
 ## Building and testing
 
@@ -135,7 +139,7 @@ the pending list.
 | `make flow-png` | redraws `doc/cacsync_seq_layout.png` from the routed sequencer |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`), outside CI |
 | `make mismatch` | detect and linearity at five mismatch samples at tt (`benches/characterisation.toml`), outside CI |
-| `make input-range` | detect at tt and ss with the source common mode 0.25 V above and below VCM, outside CI |
+| `make input-range` | detect and linearity at tt, ss and ff with the source common mode 0.25 V above and below VCM (`benches/characterisation.toml`), outside CI |
 | `make convergence` | every bench that reads a small difference once more at tt with reltol ten times tighter than CI's (`benches/convergence.toml`), outside CI (about 35 min of CPU). The startup bench stops there with a time step too small (design notes, Solver share of small differences). Linearity, which CI runs at reltol 1e-4 with chgtol 1e-13, runs there at 1e-4 with chgtol 1e-14; its runs at 1e-5 are `make level-dependence` |
 | `make transistor-beat` | the 1 kHz beat of a 101 kHz input at full and half scale on the transistors at tt, 880 clocks at reltol 1e-4, and full scale again at the deck's own 1e-3 (`benches/beat.toml`), outside CI (about 1 h 40 min on three cores, 4 h of CPU) |
 | `make theta-sweep` | the settled I and Q of a 100 kHz input at five input phases on the transistors at tt (full scale at reltol 1e-4 and 1e-3, half scale at 1e-4) and in the model, with the gain and phase fitted against the phase and the beat harmonics that they predict (`benches/theta.toml`), outside CI (about 45 min of CPU) |
