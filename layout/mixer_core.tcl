@@ -315,8 +315,8 @@ set leftBuses {BOTTOM2N BOTTOM2P BOTTOM1N BOTTOM1P VCM INN INP B2B B2 SN2B SN2 S
 # line crosses a top-plate bus, so P and N see the same clock coupling.
 # The plate and summing buses are a mirror about VCMI, P to N, between two
 # grounded shields, so that each bank's P and N buses see the same coupling
-# to the other bank's P and N buses. With TOP2P between TOP1P and TOP1N the
-# input's common mode came out as a differential offset.
+# to the other bank's P and N buses. Any imbalance there turns the plates'
+# common-mode step, which follows the input's distance from VCM, into offset.
 set rightBuses {SHIELDW TOP1P TOP2P SUMP VCMI SUMN TOP2N TOP1N SHIELDE T1 D1 T2 D2 VSSR}
 set busPitch 0.9
 set x [expr {$leftTransX - 1.6}]
