@@ -108,9 +108,11 @@ the design notes, with the runs that made them. Under mismatch the compression r
 That CI run took 30 min 23 s of wall time and 146.9 min of CPU (145 min 42 s user and 1 min
 11 s sys) on 8 cores, inside the 150 min budget but short of the 130 min aimed at. The run
 of 2be4fe1, whose linearity bench still made a run with no input at each corner, took
-152.7 min, and identical work has read 123 to 150 min on this machine (design notes,
-Linearity at reltol 1e-4 and the tones step limit, Whole CI and Two more cuts). The tones
-bench's 32 runs and the startup bench's nine are most of it. `signoff/pending` holds the plan's
+152.7 min. The run of 8ad410a, which changes only a comment and the documents, took 31 min
+35 s and 153.7 min, over the budget, so identical work has now read 123 to 154 min on this
+machine (design notes, Linearity at reltol 1e-4 and the tones step limit, Whole CI and Two
+more cuts). The tones bench's 32 runs (about 61 min of the run of 8ad410a, from its run
+times) and the startup bench's nine (about 43 min) are most of it. `signoff/pending` holds the plan's
 budget for a single 81-clock transient, which no bench runs any more, the two blocks not drawn
 yet, one item that signoff's naming of figures keeps open (a shared full-scale run), the
 model's level dependence at ss and ff, and compression under mismatch.
