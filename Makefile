@@ -130,8 +130,8 @@ test: all tcltest seq-check
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Outside CI: each block's shortest bench at the crossings of the ranges, the whole detector
-# under mismatch, and with the source common mode 0.25 V off VCM (vector error and compression). The design notes keep the
-# results, failures too.
+# under mismatch, and with the source common mode 0.25 V off VCM (vector error and
+# compression). The design notes keep the results, failures too.
 crossings: all
 	@status=0; signoff sim benches/crossings.toml ota_settle ota_loop clkdrv mixer --out build/crossings \
 	    > build/crossings.txt 2>&1 || status=$$?; cat build/crossings.txt; exit $$status

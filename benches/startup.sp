@@ -113,9 +113,10 @@ shell rm -f startup.txt
 * because at ss, with 10 ns, it collapses while the clkdrv latches resolve on the ramps (VDD
 * near 1.1 V). After the last ramp it stays held through the first sample clock out of reset,
 * whose first switching edge (31.914 us) otherwise ends the run at tt with the supplies
-* together, as d_cosim cannot take back a step that ngspice rejects there. Elsewhere we set nostepsizelimit, which ngspice reads again at every resume,
-* so the run stops at each boundary to switch it. With the supplies still, a quiet tick then
-* takes a point or two instead of sixteen.
+* together, as d_cosim cannot take back a step that ngspice rejects there. Elsewhere we set
+* nostepsizelimit, which ngspice reads again at every resume, so the run stops at each
+* boundary to switch it. With the supplies still, a quiet tick then takes a point or two
+* instead of sixteen.
 let switch_time = vector(3)
 let switch_time[0] = tramp + tslot
 let switch_time[1] = tlate - tclk
