@@ -69,7 +69,8 @@ CLK                                   12.8 MHz, 16 ticks per sample clock, 8 sam
 RST_N release                         on a falling CLK edge, 39 ns before the rising edge that counts
                                       (E0); recovery and removal are timed by the flow
 t0, first slot-0 sampling instant     E0 + 14 ticks (1.09375 us), then every 10 us
-CLK edge to top-plate switch opening  0.80 to 1.08 ns (ff to ss), not part of t0
+CLK edge to top-plate switch opening  0.80 to 1.08 ns (ff to ss, CI run of 405f5a6), not part
+                                      of t0
 Effective sampling instant            about 2 ns before t0, since the sample is of the input
                                       lagging through 1 kohm and both channels' banks
 Output settling                       one 20 kHz pole, 49 sample clocks to 0.05%
@@ -301,9 +302,9 @@ fundamental at full gain, so the front end's anti-alias filter must remove them.
 Gain against that at 0.1 V, with θ = 0. The model's curve comes from model runs at each
 amplitude, so it holds the OTA's gain against its swing and the dump spike's cubic term. The
 transistor point is the linearity bench's 2 Vpp against 0.2 Vpp at reltol 1e-4, each level
-read with its offset (−0.0017% at b0af09f). At ss the transistors expand by 0.038% in CI
-(0.024% less the run with no input, records of b0af09f) and the model does not; with the integrator's Cd
-output-side switches ideal they compress by 0.032% there (read less the run with no input,
+read with its offset (−0.0017% at b0af09f). At ss the transistors expand by 0.038% (CI run of
+405f5a6), or 0.024% less the run with no input (records of the CI run of b0af09f), and the
+model does not; with the integrator's Cd output-side switches ideal they compress by 0.032% there (read less the run with no input,
 ``make level-ideal-cd`` at 4a8bee8), so the expansion is those switches' (design notes,
 Level dependence at every corner).
 
@@ -311,12 +312,14 @@ Level dependence at every corner).
    :alt: gain against input amplitude
 
 The OTA in its integrator after the largest charge packet (C1 at full scale), from the model
-bench's settle run at tt. It settles to 0.05% in 112 ns of the 625 ns that Cd stays in.
+bench's settle run at tt (``make datasheet-plots`` at b0af09f). It settles to 0.05% in 112 ns
+of the 625 ns that Cd stays in.
 
 .. image:: plots/ota_settling.png
    :alt: OTA output after the largest C1 packet
 
-The drawn mixer capacitor array of one channel and the routed sequencer:
+The drawn mixer capacitor array of one channel (``make layout-png`` at b0af09f) and the routed
+sequencer:
 
 .. image:: mixer_core_layout.png
    :alt: mixer_core layout
